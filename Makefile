@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# Makefile: vitalnoise layouts, own tests and sign-off
+# ---------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD      := build/sky130
+CELLS      := vn_latch vn_bias
+LAYOUT_LIB := layout/sky130/run.tcl layout/sky130/draw.tcl layout/sky130/sizes.tcl
+
+.PHONY: all layouts extracted test clean
+
+all: layouts
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_LIB)
+	@mkdir -p $(BUILD)/gds
+	VN_CELL=$* VN_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/sky130/run.tcl </dev/null >$(BUILD)/$*.layout.log 2>&1 \
+	    || { cat $(BUILD)/$*.layout.log; rm -f $@; exit 1; }
+	@grep '^layout' $(BUILD)/$*.layout.log
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+# The own tests read the netlists that signoff extracts. Both the own tests
+# and the sign-off run always run; either failing fails the target.
+
+extracted: layouts
+	signoff extract signoff/source_sky130.toml $(CELLS)
+
+test: layouts
+	@status=0; \
+	signoff extract signoff/source_sky130.toml $(CELLS) || status=1; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/source_sky130.toml || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
