@@ -47,6 +47,7 @@ foreach corner {tt ss_lv_cold} {
     test offset-1.$corner "extracted latch within 50 uV at $corner" -body {
         set vos [offset_uv $corner [list [file join $extracted vn_latch.spice] \
             [file join $extracted vn_bias.spice]] extracted_$corner]
+        puts "offset of the extracted latch at $corner: [format %.1f $vos] uV"
         if {![offset_ok $vos]} {error "offset $vos uV"}
         return ok
     } -result ok

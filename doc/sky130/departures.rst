@@ -149,8 +149,8 @@ shift of 10 mV changes its conductance by about 1.5 times. The ratio of 3.32 sti
 shift of 29 mV.
 
 The own test tests/reset.test runs six cycles with an input alternating between +2 mV and -2 mV
-(benches/reset.sp). The drawn switch follows the input at ss_lv_cold and sf_lv_cold, on the schematic
-and on the extracted cells. The same latch with a 1 um / 0.15 um switch (tests/cases/reset/) does not
+(benches/reset.sp). The drawn switch follows the input at ss_lv_cold and sf_lv_cold on the schematic,
+and at ss_lv_cold on the extracted cells. The same latch with a 1 um / 0.15 um switch (tests/cases/reset/) does not
 follow the input at ss_lv_cold, as the design review found.
 
 4 Decision time
@@ -222,6 +222,6 @@ The outputs run down the cell on two metal3 spines at -0.86 um (OUTM) and +0.86 
 over the whole pair and end at MN6. MN6 is one finger on the axis of the cell, OUTM on the left and
 OUTP on the right, with its clock track below it. In a first floorplan the clock track lay above MN6,
 next to load gates of one output only, and the extracted latch had an offset of 142 uV at tt. With the
-track below the switch the offset is 12 uV at tt and 9 uV at ss_lv_cold (tests/offset.test, a
+track below the switch the offset is 11 uV at tt and 9 uV at ss_lv_cold (tests/offset.test, a
 bisection of the input with benches/offset.sp on the extracted cells). The test fails above 50 uV, a
 tenth of the smallest sigma_n expected.

@@ -144,27 +144,23 @@ vn::placed 0 $c_y0 1 1 {
 # Channel tracks and risers
 # ---------------------------------------------------------------------------
 
-proc span {name {extra {}}} {
-    upvar #0 extent extent
-    set xs [concat $extent($name) $extra]
-    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.23}] [expr {[tcl::mathfunc::max {*}$xs] + 0.23}]]
+# Track from the leftmost to the rightmost via over xs
+proc span {xs} {
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.23}] [expr {[tcl::mathfunc::max {*}$xs] + 0.23}]
 }
 
-foreach name {x1 x2 x3} {
-    set xs {}
-    foreach device {1 2 3} {
-        if {"x$device" ne $name} continue
-        for {set k 0} {$k < [llength $m_order]} {incr k 2} {
-            if {[lindex $m_order $k] == $device} {lappend xs [lindex $m_cols [expr {$k + 2}]]}
-        }
+foreach device {1 2 3} {
+    set xs $extent(x$device)
+    for {set k 0} {$k < [llength $m_order]} {incr k 2} {
+        if {[lindex $m_order $k] == $device} {lappend xs [lindex $m_cols [expr {$k + 2}]]}
     }
-    vn::track $track($name) {*}[span $name $xs]
+    vn::track $track(x$device) {*}[span $xs]
 }
-vn::track $y_vbp {*}[span vbc [list $g1 $g12 $x_vbp]]
-vn::track $y_vbc {*}[span vbc [list $x_vbc]]
-vn::track $track(tail) {*}[span tail]
-vn::track $track(vbp_top) {*}[span vbp_top [list $x_vbp]]
-vn::track $track(vin) {*}[span vin [list $x_vin]]
+vn::track $y_vbp {*}[span [list $g1 $g12 $x_vbp]]
+vn::track $y_vbc {*}[span [concat $extent(vbc) $x_vbc]]
+vn::track $track(tail) {*}[span $extent(tail)]
+vn::track $track(vbp_top) {*}[span [concat $extent(vbp_top) $x_vbp]]
+vn::track $track(vin) {*}[span [concat $extent(vin) $x_vin]]
 
 set ring_o  [expr {max(-$m_x0, $total / 2.0) + 0.50 + $vn::ring_w}]
 set p_ring_top [expr {$p_top + $vn::ring_w}]

@@ -1,0 +1,188 @@
+Design review findings and their tests
+======================================
+
+1 Findings of the plan review
+-----------------------------
+
+The findings below come from the review of the plan that preceded the design work. Table 1 lists each
+finding with its failing case, its severity, the fix and the test or run that covers it. The last
+column says whether that test exists in this release. Severity high means that the block would miss a
+binding row or that CI could not pass.
+
+.. list-table:: Table 1. Findings of the plan review
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - R1
+     - The reset switch MN6 does not reset at ss_lv_cold.
+     - At 1.5 V and -40 C the reset level is 0.68 V and a 1 um / 0.15 um switch conducts 3 uS to 6 uS
+       against a load gm of 48 uS, so each bit repeats the last one.
+     - high
+     - MN6 is 6 um / 0.15 um, sized at ss_lv_cold with its body at VSS; twice its conductance is 3.32
+       times the load gm there (doc/sky130/departures.rst, Sec. 3.4). The decision bench starts each
+       measured cycle from the opposite decision.
+     - tests/reset.test (exists): six cycles of +-2 mV follow the input at ss_lv_cold and sf_lv_cold on
+       the schematic and at ss_lv_cold on the extracted cells, and a 1 um switch fails. doc/sky130/op_table.tcl
+       (exists) gives the ratio at every corner. ``vitalnoise check`` and ``make crossings`` at
+       fs_lv_cold do not exist yet (signoff/pending).
+   * - R2
+     - A sign-only successive-approximation trim truncates, so the residual spans a whole step.
+     - With a step of 0.8 sigma_n, 51.5 % of samples end within 0.4 sigma_n.
+     - high
+     - A half-step cell opposes the trim during the search and is turned off when the code is held.
+     - The unit test of the search and the trimmed_yield row do not exist yet (vn_trim and
+       rtl/trim_search.v are pending).
+   * - R3
+     - The CI budget was miscounted and did not close.
+     - The trim row left out the cost of extraction, and the yield fault repeats 80 trim runs on a third
+       of the cores.
+     - high
+     - Per-run targets for trim and bits, a budget per stage, and a bench over its target listed as
+       pending.
+     - doc/ci_budget.rst (exists) records the measured cost of each step of this release. The trim and
+       bits benches do not exist yet.
+   * - R4
+     - sigma_n counted the channel noise of MN6, which is off while the bit is decided.
+     - At tt_lv the input noise was 59 nV/rtHz without MN6 and 94 nV/rtHz to 168 nV/rtHz with it.
+     - high
+     - MN6 is left out of the noise sum, and its kT/C sampled at release is added as its own term.
+     - The noise sum test and the eq. (12) comparison at tt do not exist yet (vitalnoise noise is
+       pending).
+   * - R5
+     - The balancing current of the trim bench was converted to the input with a factor of 2.
+     - A source between OUTP and OUTM balances 1 mV at gm x 1 mV / 2.
+     - medium
+     - The bench injects into one output, as a trim cell does.
+     - The test at tt (1 mV balanced by gm x 1 mV in one output) does not exist yet; the trim bench is
+       pending.
+   * - R6
+     - The trim search of the product never met a real offset in a gated run.
+     - A search that stops one bit early passed every row.
+     - medium
+     - The trim bench runs rtl/trim_search.v through d_cosim with noise silent.
+     - The fault search_short does not exist yet (signoff/pending).
+   * - R7
+     - The pair_length fault falls inside the trim range on SG13G2.
+     - Doubling L of one pair device shifts Vsg by 20 mV to 26 mV, inside a range of about +-50 mV.
+     - medium
+     - The length factor of the patch is chosen for each kit.
+     - The fault pair_length does not exist yet on either kit (signoff/pending).
+   * - R8
+     - A 1.0 uA trim DAC cannot give the range.
+     - At ss_lv_cold the pair gm of 37 uS turns 1.0 uA into 27 mV, under 4 sigma of the offset.
+     - medium
+     - The full scale is budgeted at up to 2.0 uA, and the total at 10 uA.
+     - The supply_current row and the sizing report do not exist yet. The two drawn cells draw 6.0 uA at
+       every corner (doc/sky130/op_table.tcl, exists), and the pair gm at ss_lv_cold is 36.8 uS.
+   * - R9
+     - The claim that nfet_01v8 pairs show no mismatch under tt_mm was false.
+     - With fixed Vgs two nfet_01v8 differ by 9.5 % rms in current.
+     - medium
+     - The claim is dropped and the offsets are corrected.
+     - The test that both kits' mismatch models move an nfet and a pfet pair does not exist yet (device
+       tables are pending).
+   * - R10
+     - A diode-connected MN3 leaves too little headroom, on SG13G2 too.
+     - At ss_lv_cold on SG13G2 the tail node is at 0.81 V, leaving 0.19 V for the cascoded tail.
+     - medium
+     - MN3 is in triode on both kits unless the sizer shows room for the diode.
+     - On SKY130, benches/op.sp with a diode MN3 gives VIN of 0.75 V and no tail current at ss_lv_cold,
+       and the drawn triode MN3 gives 7.6 mV (doc/sky130/departures.rst, Sec. 3.1, exists). The
+       headroom check of ``vitalnoise check`` and the SG13G2 cells do not exist yet.
+
+2 Findings of the layout
+------------------------
+
+Table 2 lists what was found while drawing this release.
+
+.. list-table:: Table 2. Findings of the layout
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - L1
+     - A clock track beside the load gates of one output gives the latch a systematic offset.
+     - With CLK routed above MN6, next to the lower load row, CLK coupled 84 aF to OUTM and 93 aF to
+       OUTP, and the extracted latch needed 142 uV at its input to balance at tt.
+     - medium
+     - CLK runs below MN6, away from the loads; the offset is 11 uV at tt and 9 uV at ss_lv_cold.
+     - tests/offset.test (exists) bisects the input of the extracted latch at tt and ss_lv_cold and
+       fails above 50 uV; its check is tested at 45 uV and 55 uV.
+   * - L2
+     - Stubs of the two rows of a cross-quad that share a channel collide.
+     - Turning a row by 180 degrees puts its stubs on the same x as those of the other row. With one
+       pair of drain tracks shared by both rows, the stubs that cross to the far track overlapped and
+       shorted OUTP to OUTM.
+     - high
+     - Each row has its own two drain tracks, four in the channel, joined by the output spines.
+     - LVS of both cells in the sign-off run (exists).
+
+3 Findings of the second plan review
+------------------------------------
+
+Four cases came from a second reading of the plan. Each was checked with the shortest run that shows
+it (doc/review2/report.md, rerun by doc/review2/run.sh), and all four hold for the plan. None of the
+parts concerned is built yet, so the rule of each fix is carried in signoff/pending with the part.
+
+.. list-table:: Table 3. Findings of the second plan review
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - S1
+     - The trim bench runs the search with noise silent and W = 1, while the product searches on noisy
+       decisions with no rule for W.
+     - With a step of 0.6 sigma_n and W = 15, 25 % of offsets spread over a step end outside
+       0.4 sigma_n (200,000 draws of a sign-only search with the half-step cell), so 38 of 40 passes
+       with a probability of 0.001 while the bench reports 40 of 40.
+     - high
+     - W is set from the decision noise and the search error is counted in the 0.4 sigma_n budget; a
+       miss under 1 % needs W of at least 289 at a step of 0.6 sigma_n and 169 at 0.5 sigma_n. The
+       yield is also gated on a fixed-seed run of the search with noisy decisions.
+     - doc/review2/search_mc.py (exists). The unit test of rtl/trim_search.v with noisy decisions and
+       the trim bench do not exist yet (signoff/pending).
+   * - S2
+     - A held trim code does not follow temperature.
+     - The trim current stays fixed while the pair gm rises by 22 % from 27 C to -40 C (30.5 uS to
+       37.2 uS at tt). An offset of 8 mV trimmed at 27 C leaves 1.2 mV rms at -40 C (16 tt_mm
+       samples), and a 30 mV offset leaves 0.1 sigma_n of 0.5 mV after 0.6 K. The supply range of
+       1.5 V to 1.98 V moves gm by 0.03 % and needs no new search.
+     - high
+     - rtl/trim_search.v gets a restart input, and the datasheet states that a code holds only near
+       the temperature of its search. A trim current that follows the pair gm over temperature would
+       widen that span.
+     - doc/review2/gm_reset.tcl and trim_drift.py (exist). A bench that trims at one end of the span
+       and measures the bias at the other does not exist yet (signoff/pending).
+   * - S3
+     - The half-step cell that the search needs has no control pin.
+     - vn_trim and vn_source have only T[n-1:0] and TS, so the search cannot switch the cell and the
+       residual spans a whole step, up to 0.6 sigma_n against the 0.4 limit.
+     - medium
+     - vn_trim and vn_source get a half-step enable pin, driven by rtl/trim_search.v, whose cell steers
+       opposite to TS; or the cell becomes a half-unit bit of T with the sign of TS.
+     - Not yet; the pins are part of the vn_trim and vn_source rows of signoff/pending.
+   * - S4
+     - The CI budget counts one yield fault, but pair_length and search_short both repeat trim.
+     - With both faults and the bits bench at its measured rate (172.5 s a run on the extracted SKY130
+       netlist), one CI run costs 151 CPU minutes, at least 75 minutes on 2 cores against 60.
+     - high
+     - search_short is caught by a stand-alone RTL test on fixed offsets instead of a second trim run,
+       and the budget is recounted with the search decisions of the bits bench.
+     - doc/ci_budget.rst (exists) gives the recount. The RTL test does not exist yet
+       (signoff/pending).
