@@ -2,6 +2,9 @@
 
 .param vdd=1.8 vin_diff=10e-6 bit_rate=5e6
 .param period={1/bit_rate} half={period/2} tedge=0.5n
+
+* resolving level: 0.2 V that the readout needs plus 0.1 V of margin, taken
+* on abs(V(OUTP) - V(OUTM)) and not tied to VDD
 .param vprior=10m vresolve=0.3
 
 * supply, reference and clock
@@ -27,6 +30,7 @@ einm INM VIN DIFF 0 -0.5
 
 .tran 0.1n {4*period} 0 0.2n
 
+* time from CLK falling through VDD/2 to the resolving level, each polarity
 .meas tran t_pos TRIG v(CLK) VAL={vdd/2} FALL=2 TARG par('abs(v(OUTP)-v(OUTM))') VAL={vresolve} RISE=1 TD={1.5*period}
 .meas tran t_neg TRIG v(CLK) VAL={vdd/2} FALL=4 TARG par('abs(v(OUTP)-v(OUTM))') VAL={vresolve} RISE=1 TD={3.5*period}
 .meas tran t_decide_ns param='max(t_pos,t_neg)*1e9'

@@ -1,18 +1,7 @@
 # ---------------------------------------------------------------------------
 # vn_latch.tcl: Magic generator for the metastable latch
 # ---------------------------------------------------------------------------
-# Sourced by run.tcl; writes $env(VN_BUILD)/gds/vn_latch.gds.
-
-set here [file dirname [file normalize [info script]]]
-source $here/draw.tcl
-source $here/sizes.tcl
-
-set build [expr {[info exists env(VN_BUILD)] ? $env(VN_BUILD) : "build/sky130"}]
-
-drc off
-snap internal
-cellname rename (UNNAMED) vn_latch
-load vn_latch
+# Sourced by run.tcl, which opens the cell.
 
 # ---------------------------------------------------------------------------
 # Floorplan
