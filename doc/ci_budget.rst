@@ -10,7 +10,7 @@ of both cells by ``signoff extract``, the own tests (``tclsh tests/all.tcl``) an
 vn_bias, the decision bench at six corners on the extracted cells, and the fault reset_open.
 
 Table 1 gives the wall time of each measurement. Every figure comes from a clean clone of commit
-a785ff5 with an empty HOME, on the 8-core machine of the project; the 2-core figures were taken on the
+b88207f with an empty HOME, on the 8-core machine of the project; the 2-core figures were taken on the
 same machine with the run held to two cores by ``taskset -c 0,1``.
 
 .. list-table:: Table 1. Measured wall time
@@ -20,15 +20,15 @@ same machine with the run held to two cores by ``taskset -c 0,1``.
      - 8 cores (s)
      - 2 cores (s)
    * - ``signoff run signoff/source_sky130.toml``
-     - 7.0
-     - 10.6
+     - 5.6
+     - 10.2
    * - ``bash .ci/run`` in all
-     - 87
-     - 103
+     - 79
+     - 76
 
-The own tests take most of the CI time. tests/offset.test runs five bisections of 16 transients each,
-about 5 s apiece, and tests/reset.test and tests/decision.test run one transient per case. Every
-ngspice run uses one thread.
+The own tests take most of the CI time, and they run one after the other, so two cores are as fast as
+eight. tests/offset.test runs five bisections of 16 transients each, about 5 s apiece, and
+tests/reset.test and tests/decision.test run one transient per case. Every ngspice run uses one thread.
 
 2 Planned cost
 --------------

@@ -27,9 +27,9 @@ binding row or that CI could not pass.
      - MN6 is 6 um / 0.15 um, sized at ss_lv_cold with its body at VSS; twice its conductance is 3.32
        times the load gm there (doc/sky130/departures.rst, Sec. 3.4). The decision bench starts each
        measured cycle from the opposite decision.
-     - tests/reset.test (exists): six cycles of +-2 mV follow the input at ss_lv_cold and sf_lv_cold on
-       the schematic and at ss_lv_cold on the extracted cells, and a 1 um switch fails. doc/sky130/op_table.tcl
-       (exists) gives the ratio at every corner. ``vitalnoise check`` and ``make crossings`` at
+     - tests/reset.test (exists): six cycles of +-2 mV follow the input at ss_lv_cold and sf_lv_cold
+       on the schematic and at ss_lv_cold on the extracted cells, and a 1 um switch fails.
+       doc/sky130/op_table.tcl (exists) gives the ratio at every corner. ``vitalnoise check`` and ``make crossings`` at
        fs_lv_cold do not exist yet (signoff/pending).
    * - R2
      - A sign-only successive-approximation trim truncates, so the residual spans a whole step.

@@ -116,18 +116,19 @@ cascoded tail. These figures come from benches/op.sp with MN3's gate moved to VI
 3.2 Wide-swing cascode
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Stacked diodes in the reference branch would need two Vsg, and one Vsg of MP1 alone is 1.22 V at
-ss_lv_cold (Table A), so the stack cannot work at 1.5 V. The reference branch is therefore a wide-swing
-cascode: MP1's gate (VBP) is taken from the drain of its cascode MP4, and MP4's gate (VBC) lies below
-VBP by the drop of 1 uA across MN7, an nfet_01v8 of 0.42 um / 8 um in triode with its gate at VDD. The
-drop is 104 mV at sf_lv_cold and 289 mV at ss_lv_hot. It grows with temperature, where the thermal
-voltage and the headroom grow too. MN8 (0.42 um / 0.5 um, also in triode) separates VBC from the IREF
-pin, so that the pins stay distinct nets. No extra branch and no start-up circuit are needed.
+Stacked diodes in the reference branch would need two Vsg, and one Vsg of MP1 alone is 1.135 V at
+ss_lv_cold and 1.166 V at sf_lv_cold (Table A), so the stack cannot work at 1.5 V. The reference branch
+is therefore a wide-swing cascode: MP1's gate (VBP) is taken from the drain of its cascode MP4, and
+MP4's gate (VBC) lies below VBP by the drop of 1 uA across MN7, an nfet_01v8 of 0.42 um / 8 um in triode
+with its gate at VDD. The drop is 104 mV at sf_lv_cold and 289 mV at ss_lv_hot. It grows with
+temperature, where the thermal voltage and the headroom grow too. MN8 (0.42 um / 0.5 um, also in triode)
+separates VBC from the IREF pin, so that the pins stay distinct nets. No extra branch and no start-up
+circuit are needed.
 
 The mirror devices are 8 um / 1 um and the cascodes 20 um / 0.5 um per unit, wide enough to keep Vdsat
 near 0.1 V. At sf_lv_cold the tail node is at 1.147 V and 4.0 uA flows, with margins of 4.3 (MP3) and
-7.8 (MP6) thermal voltages. The check of the plan gave 62 mV across MP6 there; the cells now leave
-250 mV across MP6 and MP3 together, split by the level shift.
+7.8 (MP6) thermal voltages. The check of the plan gave a tail node of 1.19 V and 62 mV across MP6
+there; the cells now leave 353 mV across MP3 and MP6 together, split between them by the level shift.
 
 3.3 Pair n-well at TAIL
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -150,8 +151,8 @@ shift of 29 mV.
 
 The own test tests/reset.test runs six cycles with an input alternating between +2 mV and -2 mV
 (benches/reset.sp). The drawn switch follows the input at ss_lv_cold and sf_lv_cold on the schematic,
-and at ss_lv_cold on the extracted cells. The same latch with a 1 um / 0.15 um switch (tests/cases/reset/) does not
-follow the input at ss_lv_cold, as the design review found.
+and at ss_lv_cold on the extracted cells. The same latch with a 1 um / 0.15 um switch
+(tests/cases/reset/) does not follow the input at ss_lv_cold, as the design review found.
 
 4 Decision time
 ---------------
@@ -199,8 +200,9 @@ in doc/ci_budget.rst).
 
 The extracted time is about 2.2 times the schematic time, against a limit of 100 ns. At tt, the
 drain junctions alone take it from 12.9 ns to 18.2 ns and the wiring to 27.6 ns (the extracted latch
-with the schematic bias cell). The junctions of MN6 and of the dummies tied to the outputs, and the
-7.1 fF between OUTP and OUTM, which counts twice in the differential mode, are the main terms.
+with the schematic bias cell). The junctions on the outputs include those of MN6 and of the dummies
+tied to the outputs, and the wiring includes 7.1 fF between OUTP and OUTM, which counts twice in the
+differential mode.
 
 tests/decision.test holds the bench at tt to a hand estimate, t = tau ln(v_res g / (gm_p v_in) + 1) with
 tau = C / g, from the capacitance of one output (41.8 fF from the load, gate and overlap terms, listed
