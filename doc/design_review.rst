@@ -29,8 +29,8 @@ binding row or that CI could not pass.
        measured cycle from the opposite decision.
      - tests/reset.test (exists): six cycles of +-2 mV follow the input at ss_lv_cold and sf_lv_cold
        on the schematic and at ss_lv_cold on the extracted cells, and a 1 um switch fails.
-       doc/sky130/op_table.tcl (exists) gives the ratio at every corner. ``vitalnoise check`` and ``make crossings`` at
-       fs_lv_cold do not exist yet (signoff/pending).
+       doc/sky130/op_table.tcl (exists) gives the ratio at every corner. ``vitalnoise check`` and
+       ``make crossings`` at fs_lv_cold do not exist yet (signoff/pending).
    * - R2
      - A sign-only successive-approximation trim truncates, so the residual spans a whole step.
      - With a step of 0.8 sigma_n, 51.5 % of samples end within 0.4 sigma_n.
