@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile: vitalnoise layouts, own tests and sign-off
+# Makefile: vitalnoise tables, layouts, own tests and sign-off
 # ---------------------------------------------------------------------------
 
 PDK_ROOT   ?= /opt/pdk
@@ -10,10 +10,28 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD      := build/sky130
 CELLS      := vn_latch vn_bias
 LAYOUT_LIB := layout/sky130/run.tcl layout/sky130/draw.tcl layout/sky130/sizes.tcl
+KITS       := sky130 sg13g2
+TOOL       := bin/vitalnoise lib/vitalnoise/vitalnoise.tcl lib/vitalnoise/ngspice.tcl \
+              lib/vitalnoise/tables.tcl
+DOC_PYTHON ?= /usr/bin/python3
 
-.PHONY: all layouts extracted test clean
+.PHONY: all tables layouts extracted test docs benchmark clean
 
-all: layouts
+all: tables layouts
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+# One stamp a kit; the tool runs the corners side by side.
+
+tables: $(KITS:%=build/tables/%/.built)
+
+build/tables/%/.built: kits/%.tcl signoff/source_%.limits.toml $(TOOL)
+	bin/vitalnoise tables $*
+	@touch $@
+
+benchmark:
+	bin/vitalnoise benchmark sky130
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -38,13 +56,20 @@ $(BUILD)/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_LIB)
 extracted: layouts
 	signoff extract signoff/source_sky130.toml $(CELLS)
 
-test: layouts
+test: tables layouts
 	@status=0; \
 	signoff extract signoff/source_sky130.toml $(CELLS) || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/source_sky130.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Documents
+# ---------------------------------------------------------------------------
+
+docs: tables
+	for kit in $(KITS); do $(DOC_PYTHON) doc/plot_tables.py $$kit || exit 1; done
 
 clean:
 	rm -rf build

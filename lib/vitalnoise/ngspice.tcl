@@ -21,18 +21,25 @@ proc vitalnoise::python {} {
 
 proc vitalnoise::load_kit {kit} {
     variable root
+    if {![regexp {^[a-z][a-z0-9_]*$} $kit]} {
+        error "unknown kit '$kit': a kit name is lower-case letters, digits and _"
+    }
     set file [file join $root kits $kit.tcl]
     if {![file readable $file]} {
         error "unknown kit '$kit': no kits/$kit.tcl"
     }
-    namespace eval ::vitalnoise::kit {}
-    uplevel #0 [list source $file]
+    if {![namespace exists ::vitalnoise::kit::$kit]} {
+        namespace eval ::vitalnoise::kit {}
+        uplevel #0 [list source $file]
+    }
     return ::vitalnoise::kit::$kit
 }
 
 # The corners of the locked limits, as a list of dicts
 proc vitalnoise::corners {kit} {
     variable root
+    variable corner_cache
+    if {[info exists corner_cache($kit)]} {return $corner_cache($kit)}
     set ns [load_kit $kit]
     set limits [file join $root [set ${ns}::limits]]
     if {![file readable $limits]} {
@@ -42,7 +49,7 @@ proc vitalnoise::corners {kit} {
     if {[catch {exec [python] -c $script $limits} text]} {
         error "$kit: cannot read the corners of $limits: $text"
     }
-    return [json::json2dict $text]
+    set corner_cache($kit) [json::json2dict $text]
 }
 
 proc vitalnoise::corner {kit name} {
@@ -61,7 +68,6 @@ proc vitalnoise::corner {kit name} {
 # then the parameters, which override the deck's own defaults. Returns a
 # dict of every "name = number" line printed.
 proc vitalnoise::run_deck {kit corner_name deck netlists dir {params {}}} {
-    set ns [load_kit $kit]
     set corner [corner $kit $corner_name]
     if {![file readable $deck]} {error "deck $deck is missing"}
     foreach netlist $netlists {
@@ -70,8 +76,7 @@ proc vitalnoise::run_deck {kit corner_name deck netlists dir {params {}}} {
     file mkdir $dir
 
     set lines [list "* $corner_name: [file tail $deck]"]
-    lappend lines {*}[${ns}::models $corner]
-    lappend lines ".temp [dict get $corner temp]"
+    lappend lines {*}[header $kit $corner]
     foreach netlist $netlists {
         lappend lines ".include [file normalize $netlist]"
     }
@@ -86,10 +91,17 @@ proc vitalnoise::run_deck {kit corner_name deck netlists dir {params {}}} {
     }
     lappend lines ".end"
 
-    set fd [open [file join $dir run.sp] w]
-    puts $fd [join $lines \n]
-    close $fd
-    return [run_ngspice $dir]
+    write_file [file join $dir run.sp] [join $lines \n]
+    return [run_ngspice $kit $dir]
+}
+
+# Models and temperature of one corner; with a seed, one mismatch sample
+proc vitalnoise::header {kit corner {seed ""}} {
+    set ns [load_kit $kit]
+    set lines [${ns}::models $corner [expr {$seed ne ""}]]
+    if {$seed ne ""} {lappend lines ".option seed=$seed"}
+    lappend lines ".temp [dict get $corner temp]"
+    return $lines
 }
 
 proc vitalnoise::read_file {path} {
@@ -99,24 +111,47 @@ proc vitalnoise::read_file {path} {
     return $text
 }
 
-# ngspice in batch mode on dir/run.sp, one thread, with the same options as
-# signoff's runs. Any error line or failed measure is an error, so a run
-# never yields a partial set of figures.
-proc vitalnoise::run_ngspice {dir} {
-    set fd [open [file join $dir .spiceinit] w]
-    puts $fd "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+proc vitalnoise::write_file {path text} {
+    set fd [open $path w]
+    puts $fd $text
     close $fd
+}
+
+# The start-up file that signoff writes for the kit, one thread a run
+proc vitalnoise::spiceinit {kit dir} {
+    set ns [load_kit $kit]
+    set lines {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10}}
+    lappend lines {*}[${ns}::spiceinit]
+    write_file [file join $dir .spiceinit] [join $lines \n]
+}
+
+# ngspice in batch mode on dir/run.sp. Any error line is an error, so a
+# run never yields a partial result; the log's path is returned.
+proc vitalnoise::ngspice_batch {kit dir} {
+    spiceinit $kit $dir
     set log [file join $dir run.log]
-    if {[catch {
+    set failed [catch {
         exec /bin/sh -c {cd "$1" && exec ngspice -b run.sp} sh $dir >$log 2>@1
-    } message]} {
+    } message]
+    set number 0
+    foreach line [split [read_file $log] \n] {
+        incr number
+        if {[regexp -nocase {(^|\s)error\M|failed|could not find|unknown model|not available} $line]} {
+            error "ngspice: $log line $number: [string trim $line]"
+        }
+    }
+    if {$failed} {
         error "ngspice failed in $dir: $message (see $log)"
     }
+    return $log
+}
+
+# A plain deck's printed figures as a dict; every "name = value" line must
+# be a number
+proc vitalnoise::run_ngspice {kit dir} {
+    set log [ngspice_batch $kit $dir]
     set figures [dict create]
     foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {(^|\s)error\M|failed} $line]} {
-            error "ngspice in $dir: [string trim $line]"
-        }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "ngspice in $dir: $name = $value is not a number"
@@ -125,4 +160,12 @@ proc vitalnoise::run_ngspice {dir} {
         }
     }
     return $figures
+}
+
+# Cores that this process may use
+proc vitalnoise::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
 }
