@@ -85,8 +85,9 @@ binding row or that CI could not pass.
      - With fixed Vgs two nfet_01v8 differ by 9.5 % rms in current.
      - medium
      - The claim is dropped and the offsets are corrected.
-     - The test that both kits' mismatch models move an nfet and a pfet pair does not exist yet (device
-       tables are pending).
+     - tests/tables.test tables-7.sky130 and tables-7.sg13g2 (exist): a diode-connected nfet pair and
+       pfet pair at 2 uA, with the models loaded as signoff loads them for a mismatch sample, differ
+       by more than 1 mV and 0.5 mV rms over four seeds, and by nothing without mismatch.
    * - R10
      - A diode-connected MN3 leaves too little headroom, on SG13G2 too.
      - At ss_lv_cold on SG13G2 the tail node is at 0.81 V, leaving 0.19 V for the cascoded tail.
@@ -133,7 +134,7 @@ Table 2 lists what was found while drawing this release.
 
 Four cases came from a second reading of the plan. Each was checked with the shortest run that shows
 it (doc/review2/report.md, rerun by doc/review2/run.sh), and all four hold for the plan. None of the
-parts concerned is built yet, so the rule of each fix is carried in signoff/pending with the part.
+parts concerned was built then, and what is still missing is carried in signoff/pending with the part.
 
 .. list-table:: Table 3. Findings of the second plan review
    :header-rows: 1
@@ -155,8 +156,10 @@ parts concerned is built yet, so the rule of each fix is carried in signoff/pend
      - W is set from the decision noise and the search error is counted in the 0.4 sigma_n budget; a
        miss under 1 % needs W of at least 289 at a step of 0.6 sigma_n and 169 at 0.5 sigma_n. The
        yield is also gated on a fixed-seed run of the search with noisy decisions.
-     - doc/review2/search_mc.py (exists). The unit test of rtl/trim_search.v with noisy decisions and
-       the trim bench do not exist yet (signoff/pending).
+     - doc/review2/search_mc.py (exists). tests/rtl.test rtl-3.1 runs rtl/trim_search.v against the
+       behavioural comparator of rtl/comparator_model.v over offsets across the range, and rtl-4.*
+       hold its one-decision error rate to the closed-form binomial value (exist). The trim bench
+       does not exist yet (signoff/pending).
    * - S2
      - A held trim code does not follow temperature.
      - The trim current stays fixed while the pair gm rises by 22 % from 27 C to -40 C (30.5 uS to
@@ -167,16 +170,19 @@ parts concerned is built yet, so the rule of each fix is carried in signoff/pend
      - rtl/trim_search.v gets a restart input, and the datasheet states that a code holds only near
        the temperature of its search. A trim current that follows the pair gm over temperature would
        widen that span.
-     - doc/review2/gm_reset.tcl and trim_drift.py (exist). A bench that trims at one end of the span
-       and measures the bias at the other does not exist yet (signoff/pending).
+     - doc/review2/gm_reset.tcl and trim_drift.py (exist). tests/rtl.test rtl-5.* (tracking of a
+       ramp, TRACK low) and rtl-6.* (RESTART, LOAD) exist; rtl-5.5, a ramp of 0.3 sigma_n a window,
+       misses and is listed in signoff/pending. A bench that trims at one end of the span and
+       measures the bias at the other does not exist yet (signoff/pending).
    * - S3
      - The half-step cell that the search needs has no control pin.
      - vn_trim and vn_source have only T[n-1:0] and TS, so the search cannot switch the cell and the
        residual spans a whole step, up to 0.6 sigma_n against the 0.4 limit.
      - medium
-     - vn_trim and vn_source get a half-step enable pin, driven by rtl/trim_search.v, whose cell steers
-       opposite to TS; or the cell becomes a half-unit bit of T with the sign of TS.
-     - Not yet; the pins are part of the vn_trim and vn_source rows of signoff/pending.
+     - The plan drops the half-step cell. The LSB is the rounding unit and is sized together with the
+       loop's W and D.
+     - tests/rtl.test rtl-1.* (exist): acquisition with noise silent on fixed offsets ends within one
+       LSB.
    * - S4
      - The CI budget counts one yield fault, but pair_length and search_short both repeat trim.
      - With both faults and the bits bench at its measured rate (172.5 s a run on the extracted SKY130
@@ -184,5 +190,5 @@ parts concerned is built yet, so the rule of each fix is carried in signoff/pend
      - high
      - search_short is caught by a stand-alone RTL test on fixed offsets instead of a second trim run,
        and the budget is recounted with the search decisions of the bits bench.
-     - doc/ci_budget.rst (exists) gives the recount. The RTL test does not exist yet
-       (signoff/pending).
+     - doc/ci_budget.rst (exists) gives the recount. The [[fault]] search_short of
+       signoff/source_sky130.toml runs tests/rtl.test rtl-1.* (exists).

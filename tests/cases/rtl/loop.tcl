@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# loop.tcl: trim loop case of the RTL tests
+# ---------------------------------------------------------------------------
+# Voltages in volts. The LSB is 0.2 sigma_n until the sizer sets the loop.
+
+# Loop. At W 127 a dead band of 12 ones holds a residual of LSB/2 by 1.2
+# standard deviations of the count and leaves one of 0.4 sigma_n by 1.4.
+dict set loop nbits      9
+dict set loop w          127
+dict set loop d          12
+dict set loop sigma      0.5e-3
+dict set loop lsb        0.1e-3
+dict set loop ratio_max  0.4
+
+# Miss rate runs
+dict set loop windows    10
+dict set loop draws      500
+dict set loop gap_draws  150
+dict set loop gap_lsb    1.5
+dict set loop seed       1
