@@ -206,7 +206,9 @@ proc vitalnoise::lookup::point {table l vgs vds vsb} {
 }
 
 # Every column at the gate voltage that gives gm/ID on the strong-inversion
-# side of the curve's peak
+# side of the first peak below the top of the sweep. The SKY130 pfet's
+# curve dips in moderate inversion and rises again deep below threshold;
+# that second rise is not used.
 proc vitalnoise::lookup::point_by_gmid {table l gmid vds vsb} {
     if {![string is double -strict $gmid] || $gmid <= 0} {
         error "[dict get $table path]: gm/ID '$gmid' is not a positive number"
