@@ -9,15 +9,16 @@ export PDK_ROOT PYTHON_EXE
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD      := build/sky130
 CELLS      := vn_latch vn_bias
-LAYOUT_LIB := layout/sky130/run.tcl layout/sky130/draw.tcl layout/sky130/sizes.tcl
+LAYOUT_LIB := layout/sky130/run.tcl layout/sky130/draw.tcl $(BUILD)/sizes.tcl
 KITS       := sky130 sg13g2
 TOOL       := bin/vitalnoise lib/vitalnoise/vitalnoise.tcl lib/vitalnoise/ngspice.tcl \
               lib/vitalnoise/tables.tcl
+SIZER      := $(TOOL) lib/vitalnoise/lookup.tcl lib/vitalnoise/size.tcl lib/vitalnoise/trim.tcl
 DOC_PYTHON ?= /usr/bin/python3
 
-.PHONY: all tables layouts extracted test docs benchmark clean
+.PHONY: all tables size cells check layouts extracted test docs benchmark clean
 
-all: tables layouts
+all: tables size layouts check
 
 # ---------------------------------------------------------------------------
 # Device tables
@@ -32,6 +33,24 @@ build/tables/%/.built: kits/%.tcl signoff/source_%.limits.toml $(TOOL)
 
 benchmark:
 	bin/vitalnoise benchmark sky130
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+# The sizer writes build/sky130/sizes.tcl and the netlists; the committed
+# ones in cells/sky130/ are held equal to them by signoff's [[rebuilt]], and
+# make cells copies them over after a change of sizes.
+
+size: $(BUILD)/sizes.tcl
+
+$(BUILD)/sizes.tcl: build/tables/sky130/.built signoff/source_sky130.limits.toml $(SIZER)
+	bin/vitalnoise size sky130
+
+cells: $(BUILD)/sizes.tcl
+	cp $(BUILD)/cells/vn_latch.spice $(BUILD)/cells/vn_bias.spice cells/sky130/
+
+check: $(BUILD)/sizes.tcl
+	bin/vitalnoise check sky130
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -56,8 +75,9 @@ $(BUILD)/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_LIB)
 extracted: layouts
 	signoff extract signoff/source_sky130.toml $(CELLS)
 
-test: tables layouts
+test: tables size layouts
 	@status=0; \
+	bin/vitalnoise check sky130 || status=1; \
 	signoff extract signoff/source_sky130.toml $(CELLS) || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/source_sky130.toml || status=1; \
@@ -68,8 +88,10 @@ test: tables layouts
 # Documents
 # ---------------------------------------------------------------------------
 
-docs: tables
+docs: tables size
 	for kit in $(KITS); do $(DOC_PYTHON) doc/plot_tables.py $$kit || exit 1; done
+	$(DOC_PYTHON) doc/plot_sizing.py sky130
+	cp $(BUILD)/sizing/tables.rst doc/sky130/sizing_tables.rst
 
 clean:
 	rm -rf build

@@ -29,8 +29,10 @@ binding row or that CI could not pass.
        measured cycle from the opposite decision.
      - tests/reset.test (exists): six cycles of +-2 mV follow the input at ss_lv_cold and sf_lv_cold
        on the schematic and at ss_lv_cold on the extracted cells, and a 1 um switch fails.
-       doc/sky130/op_table.tcl (exists) gives the ratio at every corner. ``vitalnoise check`` and
-       ``make crossings`` at fs_lv_cold do not exist yet (signoff/pending).
+       doc/sky130/op_table.tcl (exists) gives the ratio at every corner. ``vitalnoise check sky130``
+       (exists, run by make test) sizes MN6 by the rule and holds the simulated ratio to at least
+       1.1 and the alternating input at every corner; tests/check.test runs the 1 um switch through
+       it. ``make crossings`` at fs_lv_cold does not exist yet (signoff/pending).
    * - R2
      - A sign-only successive-approximation trim truncates, so the residual spans a whole step.
      - With a step of 0.8 sigma_n, 51.5 % of samples end within 0.4 sigma_n.
@@ -52,8 +54,9 @@ binding row or that CI could not pass.
      - At tt_lv the input noise was 59 nV/rtHz without MN6 and 94 nV/rtHz to 168 nV/rtHz with it.
      - high
      - MN6 is left out of the noise sum, and its kT/C sampled at release is added as its own term.
-     - The noise sum test and the eq. (12) comparison at tt do not exist yet (vitalnoise noise is
-       pending).
+     - The sizer's sigma_n leaves MN6 out and adds its kT/C as its own term; tests/size.test size-1.7
+       (exists) holds each term to a hand value. The .noise sum test and its comparison with eq. (12)
+       at tt do not exist yet (vitalnoise noise is pending).
    * - R5
      - The balancing current of the trim bench was converted to the input with a factor of 2.
      - A source between OUTP and OUTM balances 1 mV at gm x 1 mV / 2.
@@ -78,8 +81,10 @@ binding row or that CI could not pass.
      - At ss_lv_cold the pair gm of 37 uS turns 1.0 uA into 27 mV, under 4 sigma of the offset.
      - medium
      - The full scale is budgeted at up to 2.0 uA, and the total at 10 uA.
-     - The supply_current row and the sizing report do not exist yet. The two drawn cells draw 6.0 uA at
-       every corner (doc/sky130/op_table.tcl, exists), and the pair gm at ss_lv_cold is 36.8 uS.
+     - The sizing report (doc/sky130/sizing.rst, Table S5, exists) gives a full scale of 1.05 uA
+       for a range of 4 sigma_os and the systematic offset at every corner. The supply_current row
+       does not exist yet. The two drawn cells draw 6.0 uA at every corner (doc/sky130/op_table.tcl,
+       exists).
    * - R9
      - The claim that nfet_01v8 pairs show no mismatch under tt_mm was false.
      - With fixed Vgs two nfet_01v8 differ by 9.5 % rms in current.
@@ -95,7 +100,9 @@ binding row or that CI could not pass.
      - MN3 is in triode on both kits unless the sizer shows room for the diode.
      - On SKY130, benches/op.sp with a diode MN3 gives VIN of 0.75 V and no tail current at ss_lv_cold,
        and the drawn triode MN3 gives 7.6 mV (doc/sky130/departures.rst, Sec. 3.1, exists). The
-       headroom check of ``vitalnoise check`` and the SG13G2 cells do not exist yet.
+       sizer chooses MN3 by VIN and ``vitalnoise check sky130`` holds every saturation margin to at
+       least four thermal voltages at ss_lv_cold and sf_lv_cold (exist). The SG13G2 cells do not
+       exist yet.
 
 2 Findings of the layout
 ------------------------

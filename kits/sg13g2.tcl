@@ -15,10 +15,10 @@ namespace eval ::vitalnoise::kit::sg13g2 {
     # table sweep, in um and V; junctions are the kit's own for one finger
     variable sweep {
         w       5.0
-        lengths {0.13 0.15 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0 3.0 4.0}
+        lengths {0.13 0.15 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0 3.0 4.0 8.0}
         vgs     {0 1.35 0.025}
-        vds     {0.025 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.35}
-        vsb     {0 0.2 0.4 0.6}
+        vds     {0.01 0.025 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.35}
+        vsb     {0 0.2 0.4 0.6 0.8}
     }
 
     # PSP 103 operating-point values read for each table point

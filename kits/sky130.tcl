@@ -16,10 +16,10 @@ namespace eval ::vitalnoise::kit::sky130 {
     variable sweep {
         w       5.0
         sd      0.29
-        lengths {0.15 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0 3.0 4.0}
+        lengths {0.15 0.18 0.25 0.35 0.5 0.7 1.0 1.5 2.0 3.0 4.0 8.0}
         vgs     {0 2.0 0.025}
-        vds     {0.025 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.5 2.0}
-        vsb     {0 0.3 0.6 0.9}
+        vds     {0.01 0.025 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.5 2.0}
+        vsb     {0 0.3 0.6 0.9 1.2}
     }
 
     # BSIM4 operating-point values read for each table point

@@ -117,8 +117,8 @@ test rtl-2.2 {a residual of one LSB less a little, and of one LSB, passes} -body
 } -result {{} {} {}}
 
 test rtl-2.3 {the ratio and share checks at their limits} -body {
-    list [rtl::within_ratio [expr {$ratio_max + 1e-6}] $ratio_max] \
-        [rtl::within_ratio [expr {$ratio_max - 1e-6}] $ratio_max] \
+    list [vitalnoise::trim::within_ratio [expr {$ratio_max + 1e-6}] $ratio_max] \
+        [vitalnoise::trim::within_ratio [expr {$ratio_max - 1e-6}] $ratio_max] \
         [rtl::share_ok 1.001] [rtl::share_ok -0.001] [rtl::share_ok nan] \
         [rtl::share_ok 0.0] [rtl::share_ok 1.0]
 } -result {0 1 0 0 0 1 1}
@@ -138,14 +138,67 @@ proc report_shares {label shares} {
         [dict get $shares worst_acq] [dict get $shares worst]]
 }
 
+set miss_offsets [rtl::uniform_offsets [dict get $loop draws] $full [dict get $loop seed]]
+
+proc binary_shares {} {
+    global binary_cache loop miss_offsets
+    if {![info exists binary_cache]} {
+        set image [rtl::compile_loop miss $loop]
+        set binary_cache [rtl::miss_shares $image $loop $miss_offsets]
+    }
+    return $binary_cache
+}
+
 test rtl-3.1 {miss share of the noisy loop over offsets across the range} -body {
-    set image [rtl::compile_loop miss $loop]
-    set offsets [rtl::uniform_offsets [dict get $loop draws] $full [dict get $loop seed]]
-    set shares [rtl::miss_shares $image $loop $offsets]
+    set shares [binary_shares]
     report_shares "rtl-3.1 binary DAC" $shares
     list [dict get $shares draws] [rtl::share_ok [dict get $shares miss_acq]] \
         [rtl::share_ok [dict get $shares miss]]
 } -result [list [dict get $loop draws] 1 1]
+
+# The window model runs each offset of rtl-3.1 eight times, so that its
+# share stands for the expected one.
+set model_passes 8
+
+proc model_shares {search} {
+    global loop lsb sigma ratio_max miss_offsets model_passes
+    set offsets {}
+    for {set pass 0} {$pass < $model_passes} {incr pass} {
+        foreach offset $miss_offsets {lappend offsets [expr {$offset * $lsb}]}
+    }
+    set weights {}
+    for {set k 0} {$k < [dict get $search nbits]} {incr k} {
+        lappend weights [expr {$lsb * (1 << $k)}]
+    }
+    vitalnoise::trim::miss_shares $search $sigma $offsets [list $weights] \
+        [dict get $loop seed] $ratio_max
+}
+
+proc shares_agree {measured expected} {
+    set draws [dict get $measured draws]
+    lmap name {miss_acq miss} {
+        vitalnoise::trim::binomial_agrees [dict get $measured $name] \
+            [dict get $expected $name] $draws
+    }
+}
+
+test rtl-3.2 {the window model's miss shares agree with the RTL's} -body {
+    set measured [binary_shares]
+    set expected [model_shares [dict create nbits $nbits w $w d [dict get $loop d] \
+        windows [dict get $loop windows]]]
+    puts [format "rtl-3.2 window model, %d draws: miss %.4f after acquisition, %.4f after\
+        tracking; RTL %.4f and %.4f, tolerance %.4f after acquisition" \
+        [dict get $expected draws] [dict get $expected miss_acq] [dict get $expected miss] \
+        [dict get $measured miss_acq] [dict get $measured miss] \
+        [vitalnoise::trim::binomial_tolerance [dict get $expected miss_acq] \
+            [dict get $measured draws]]]
+    shares_agree $measured $expected
+} -result {1 1}
+
+test rtl-3.3 {a window model of W 15 disagrees with the RTL at W 127} -body {
+    set expected [model_shares [dict create nbits $nbits w 15 d 2 windows 0]]
+    lindex [shares_agree [binary_shares] $expected] 0
+} -result 0
 
 # ---------------------------------------------------------------------------
 # One window against the binomial closed form
@@ -184,35 +237,37 @@ test rtl-4.1 {share of ones matches Phi(x)} -body {
     set figures [window_figures]
     set decisions [rtl::figure $figures decisions]
     set share [expr {double([rtl::figure $figures ones]) / $decisions}]
-    rtl::binomial_agrees $share [rtl::phi $window_x] $decisions
+    vitalnoise::trim::binomial_agrees $share [vitalnoise::trim::phi $window_x] $decisions
 } -result 1
 
 test rtl-4.2 {share of wrong windows matches the binomial sum} -body {
     set figures [window_figures]
     set measured [wrong_share $figures $window_x]
-    set expected [rtl::window_error $window_x $w]
+    set expected [vitalnoise::trim::window_error $window_x $w]
     puts [format "rtl-4.2 one window of %d at %.2f sigma_n: wrong share %.4f measured,\
         %.4f closed form, tolerance %.4f" $w $window_x $measured $expected \
-        [rtl::binomial_tolerance $expected $window_count]]
-    rtl::binomial_agrees $measured $expected $window_count
+        [vitalnoise::trim::binomial_tolerance $expected $window_count]]
+    vitalnoise::trim::binomial_agrees $measured $expected $window_count
 } -result 1
 
 test rtl-4.3 {a swapped sign of x fails the comparison} -body {
     set figures [window_run swapped [expr {-$window_x}] 500]
-    rtl::binomial_agrees [wrong_share $figures $window_x] [rtl::window_error $window_x $w] 500
+    set expected [vitalnoise::trim::window_error $window_x $w]
+    vitalnoise::trim::binomial_agrees [wrong_share $figures $window_x] $expected 500
 } -result 0
 
 test rtl-4.4 {the tolerance rejects twice and half the error rate} -body {
-    set expected [rtl::window_error $window_x $w]
-    list [rtl::binomial_agrees [expr {2.0 * $expected}] $expected $window_count] \
-        [rtl::binomial_agrees [expr {0.5 * $expected}] $expected $window_count]
+    set expected [vitalnoise::trim::window_error $window_x $w]
+    list [vitalnoise::trim::binomial_agrees [expr {2.0 * $expected}] $expected $window_count] \
+        [vitalnoise::trim::binomial_agrees [expr {0.5 * $expected}] $expected $window_count]
 } -result {0 0}
 
 test rtl-4.5 {the binomial comparison at its limit} -body {
-    set expected [rtl::window_error $window_x $w]
-    set tolerance [rtl::binomial_tolerance $expected $window_count]
+    set expected [vitalnoise::trim::window_error $window_x $w]
+    set tolerance [vitalnoise::trim::binomial_tolerance $expected $window_count]
     lmap factor {1.01 -1.01 0.99 -0.99} {
-        rtl::binomial_agrees [expr {$expected + $factor * $tolerance}] $expected $window_count
+        vitalnoise::trim::binomial_agrees [expr {$expected + $factor * $tolerance}] $expected \
+            $window_count
     }
 } -result {0 0 1 1}
 
@@ -227,8 +282,9 @@ test rtl-4.6 {a seed gives the same decisions again, another seed others} -body 
 
 test rtl-4.7 {the closed form by hand for three decisions} -body {
     # P(at most one of three) = (1-p)^3 + 3p(1-p)^2 at p = Phi(0.5)
-    set p [rtl::phi 0.5]
-    format %.12f [expr {[rtl::window_error 0.5 3] - (1 - $p) ** 3 - 3 * $p * (1 - $p) ** 2}]
+    set p [vitalnoise::trim::phi 0.5]
+    set error [vitalnoise::trim::window_error 0.5 3]
+    format %.12f [expr {$error - (1 - $p) ** 3 - 3 * $p * (1 - $p) ** 2}]
 } -result 0.000000000000
 
 # ---------------------------------------------------------------------------
@@ -253,7 +309,7 @@ test rtl-5.1 {the code follows a ramp of half an LSB a window, both ways} -body 
         puts [format "rtl-5.1 ramp %+.1f LSB a window over 40 windows: code moved %+d,\
             ratio %.3f at the end, %.3f at worst" $ramp $moved \
             [rtl::figure $figures ratio] [rtl::figure $figures ratio_peak]]
-        lappend result [rtl::within_ratio [rtl::figure $figures ratio] $ratio_max] \
+        lappend result [vitalnoise::trim::within_ratio [rtl::figure $figures ratio] $ratio_max] \
             [expr {$moved * $ramp > 0}]
     }
     return $result
@@ -276,7 +332,7 @@ test rtl-5.2 {a ramp of 1.5 LSB a window moves the code by one LSB a window} -bo
 test rtl-5.5 {TRACK follows a ramp of 0.3 sigma_n a window (S2)} -body {
     set figures [ramp_run -40.2 [expr {0.3 * $sigma / $lsb}] 20]
     set ratio [rtl::figure $figures ratio]
-    listed_miss vitalnoise:rtl:track_ramp [rtl::within_ratio $ratio $ratio_max] \
+    listed_miss vitalnoise:rtl:track_ramp [vitalnoise::trim::within_ratio $ratio $ratio_max] \
         [format "residual %.2f sigma_n after 20 windows of a 0.3 sigma_n ramp;\
         the loop slews one LSB (%.2f sigma_n) a window" $ratio [expr {$lsb / $sigma}]]
 } -result 1

@@ -29,16 +29,16 @@ the PMOS voltages are given as magnitudes.
      - Values
      - Unit
    * - L
-     - 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0
+     - 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0
      - um
    * - VGS
      - 0 to 1.35 in steps of 0.025 (55 values)
      - V
    * - VDS
-     - 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.35
+     - 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.35
      - V
    * - VSB
-     - 0, 0.2, 0.4, 0.6
+     - 0, 0.2, 0.4, 0.6, 0.8
      - V
 
 Table 2 lists the columns. All values are magnitudes. The capacitance cgg includes the overlap

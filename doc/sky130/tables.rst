@@ -28,16 +28,16 @@ the PMOS voltages are given as magnitudes.
      - Values
      - Unit
    * - L
-     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0
      - um
    * - VGS
      - 0 to 2.0 in steps of 0.025 (81 values)
      - V
    * - VDS
-     - 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0
+     - 0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0
      - V
    * - VSB
-     - 0, 0.3, 0.6, 0.9
+     - 0, 0.3, 0.6, 0.9, 1.2
      - V
 
 Table 2 lists the columns. All values are magnitudes. The capacitance cgg includes the overlap

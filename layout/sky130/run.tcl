@@ -10,7 +10,16 @@ set build [expr {[info exists env(VN_BUILD)] ? $env(VN_BUILD) : "build/sky130"}]
 
 if {[catch {
     source $here/draw.tcl
-    source $here/sizes.tcl
+    source [file join $build sizes.tcl]
+    foreach {key drawn} {latch.fingers 4 latch.load_fingers 4 bias.mirror_fingers 2 \
+            bias.cascode_fingers 4 tail_ratio 4 vin_ratio 1} {
+        if {$sizes($key) != $drawn} {
+            error "$key is $sizes($key); the generators draw $drawn"
+        }
+    }
+    if {$sizes(latch.load_finger_w) != $sizes(latch.finger_w) || $sizes(latch.load_l) != $sizes(latch.l)} {
+        error "the generators draw the loads as the pair"
+    }
     drc off
     snap internal
     cellname rename (UNNAMED) $cell

@@ -366,7 +366,11 @@ proc vitalnoise::tables::build_corner {kit corner_name} {
         error "$log: the run stopped before its end"
     }
     lassign [parse $kit $dir] noise op
-    write $kit $corner $noise $op
+    set written [write $kit $corner $noise $op]
+
+    # the raw files run to hundreds of MB a corner and are read once
+    file delete [file join $dir noise.raw] [file join $dir op.raw]
+    return $written
 }
 
 # The naive build for the benchmark: ngspice started for every length,
@@ -384,6 +388,7 @@ proc vitalnoise::tables::run_per_length {kit corner_name} {
         if {[string first tables-end [vitalnoise::read_file $log]] < 0} {
             error "$log: the run stopped before its end"
         }
+        file delete [file join $dir noise.raw] [file join $dir op.raw]
         incr li
     }
     return "ran $li decks"
@@ -588,4 +593,71 @@ proc vitalnoise::tables::pair_spread {kit corner_name l current seeds dir} {
         }
     }
     dict map {kind sum} $sums {expr {sqrt($sum / [llength $seeds])}}
+}
+
+# ---------------------------------------------------------------------------
+# Finger widths
+# ---------------------------------------------------------------------------
+# The tables hold one reference width. A narrow finger has another
+# threshold (the kits bin their models by width), so the sizer shifts the
+# gate voltage of a lookup by the difference that the model reports for a
+# finger against the reference at the same length and bias.
+
+proc vitalnoise::tables::vth_deck {kit corner devices} {
+    set ns [vitalnoise::load_kit $kit]
+    set w_ref [dict get [set ${ns}::sweep] w]
+    set sd [dict get [set ${ns}::sweep] sd]
+    set lines [list "* vitalnoise finger thresholds: $kit [dict get $corner name]"]
+    lappend lines {*}[vitalnoise::header $kit $corner]
+    set prints {}
+    set i 0
+    foreach device $devices {
+        lassign $device kind w l vgs vds vsb
+        set sign [expr {[dict get [set ${ns}::devices] $kind type] eq "n" ? 1 : -1}]
+        lappend lines "vg$i g$i 0 [expr {$sign * $vgs}]" "vb$i b$i 0 [expr {-$sign * $vsb}]"
+        foreach {tag width} [list r $w_ref f $w] {
+            set name x$tag$i
+            lappend lines "vd$tag$i d$tag$i 0 [expr {$sign * $vds}]"
+            set line [${ns}::instance $name d$tag$i g$i 0 b$i $kind $l]
+            if {$kit eq "sky130"} {
+                regsub -all {\mw=[^ ]+} $line "w=$width" line
+                regsub -all {(a[ds])=[^ ]+} $line "\\1=[expr {$width * $sd}]" line
+                regsub -all {(p[ds])=[^ ]+} $line "\\1=[expr {2 * ($width + $sd)}]" line
+            } else {
+                regsub -all {\mw=[^ ]+} $line "w=${width}u" line
+            }
+            lappend lines $line
+            lappend prints "let vth_$tag$i = abs(@[${ns}::internal $name $kind]\[vth\])" \
+                "let id_$tag$i = abs(i(vd$tag$i))"
+        }
+        incr i
+    }
+    lappend lines .control op {*}$prints
+    for {set j 0} {$j < $i} {incr j} {lappend lines "print vth_r$j vth_f$j id_r$j id_f$j"}
+    lappend lines .endc .end
+    join $lines \n
+}
+
+# For each {kind w l vgs vds vsb}: the threshold of a finger of width w
+# less that of the reference, and the finger's current over the
+# reference's scaled to w, both at that bias
+proc vitalnoise::tables::vth_shifts {kit corner_name devices dir} {
+    set ns [vitalnoise::load_kit $kit]
+    set w_ref [dict get [set ${ns}::sweep] w]
+    set corner [vitalnoise::corner $kit $corner_name]
+    file mkdir $dir
+    vitalnoise::write_file [file join $dir run.sp] [vth_deck $kit $corner $devices]
+    set r [vitalnoise::run_ngspice $kit $dir]
+    set shifts {}
+    set j 0
+    foreach device $devices {
+        foreach n [list vth_r$j vth_f$j id_r$j id_f$j] {
+            if {![dict exists $r $n]} {error "ngspice in $dir: no figure $n"}
+        }
+        set w [lindex $device 1]
+        lappend shifts [list [expr {[dict get $r vth_f$j] - [dict get $r vth_r$j]}] \
+            [expr {[dict get $r id_f$j] / ([dict get $r id_r$j] * $w / $w_ref)}]]
+        incr j
+    }
+    return $shifts
 }

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set vitalnoise_dir [file dirname [file normalize [info script]]]
-foreach part {ngspice tables lookup} {
+foreach part {ngspice tables lookup trim size check} {
     source [file join $vitalnoise_dir $part.tcl]
 }
 unset vitalnoise_dir part
@@ -18,6 +18,12 @@ commands:
   benchmark KIT [--jobs N]
         the table build of every corner, then the same sweep with ngspice
         started for every length, with both wall times
+  size KIT
+        sizes the latch and bias from the tables, writes build/KIT/sizes.tcl,
+        the netlists in build/KIT/cells/ and the sizing tables
+  check KIT
+        the netlists of cells/KIT at every corner against the predictions
+        of build/KIT/sizes.tcl, then the alternating input of benches/reset.sp
   lookup KIT CORNER DEVICE L GM_ID VDS VSB
         one table point by gm/ID (L in um, DEVICE nmos or pmos)
   help  this text
@@ -73,6 +79,14 @@ proc vitalnoise::main {argv} {
         benchmark-corner {
             if {[llength $argv] != 2} {error "benchmark-corner takes KIT CORNER"}
             puts [tables::run_per_length {*}$argv]
+        }
+        size {
+            if {[llength $argv] != 1} {error "size takes one kit\n$usage"}
+            size::main [lindex $argv 0]
+        }
+        check {
+            if {[llength $argv] != 1} {error "check takes one kit\n$usage"}
+            check::main [lindex $argv 0]
         }
         lookup {
             if {[llength $argv] != 7} {error "lookup takes KIT CORNER DEVICE L GM_ID VDS VSB\n$usage"}

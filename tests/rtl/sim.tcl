@@ -2,8 +2,6 @@
 # sim.tcl: Icarus runs and checks of the RTL tests
 # ---------------------------------------------------------------------------
 
-package require math::special
-
 namespace eval rtl {
     variable root  [file normalize [file join [file dirname [info script]] .. ..]]
     variable build [file join $root build rtl]
@@ -15,6 +13,9 @@ namespace eval rtl {
     }
     variable vvp [file join [file dirname $iverilog] vvp]
 }
+
+# closed forms and the window model of the loop
+source [file join $rtl::root lib vitalnoise trim.tcl]
 
 # ---------------------------------------------------------------------------
 # Icarus
@@ -167,8 +168,8 @@ proc rtl::miss_shares {image loop offsets {weights ""}} {
             [dict get $loop windows] $weights]]
         set ratio_acq [figure $figures ratio_acq]
         set ratio     [figure $figures ratio]
-        if {![within_ratio $ratio_acq $limit]} {incr acquisition_misses}
-        if {![within_ratio $ratio $limit]} {incr misses}
+        if {![vitalnoise::trim::within_ratio $ratio_acq $limit]} {incr acquisition_misses}
+        if {![vitalnoise::trim::within_ratio $ratio $limit]} {incr misses}
         set worst_acq [expr {max($worst_acq, $ratio_acq)}]
         set worst     [expr {max($worst, $ratio)}]
         incr draws
@@ -216,42 +217,6 @@ proc rtl::acquisition_error {offset_lsb code residual lsb} {
         $offset_lsb $code [expr {$residual / $lsb}]
 }
 
-proc rtl::within_ratio {ratio limit} {
-    expr {$ratio <= $limit}
-}
-
 proc rtl::share_ok {share} {
     expr {[string is double -strict $share] && $share >= 0.0 && $share <= 1.0}
-}
-
-proc rtl::phi {x} {
-    expr {0.5 * (1.0 + [math::special::erf [expr {$x / sqrt(2.0)}]])}
-}
-
-# Probability that a window of W decisions at residual X (in sigma_n) has
-# its majority on the wrong side; a tie counts as a zeros window
-proc rtl::window_error {x w} {
-    if {$x == 0.0} {error "window error at a residual of zero"}
-    set p [phi $x]
-    set half [expr {$w / 2}]
-
-    # sum of C(W,k) p^k (1-p)^(W-k) for k up to W/2, in logs
-    set log_term [expr {$w * log(1.0 - $p)}]
-    set ratio [expr {log($p) - log(1.0 - $p)}]
-    set below 0.0
-    for {set k 0} {$k <= $half} {incr k} {
-        set below [expr {$below + exp($log_term)}]
-        set log_term [expr {$log_term + log(double($w - $k) / ($k + 1)) + $ratio}]
-    }
-    expr {$x > 0.0 ? $below : 1.0 - $below}
-}
-
-# A measured share of COUNT trials against its expected probability, within
-# four binomial standard errors
-proc rtl::binomial_tolerance {expected count} {
-    expr {4.0 * sqrt($expected * (1.0 - $expected) / $count)}
-}
-
-proc rtl::binomial_agrees {measured expected count} {
-    expr {abs($measured - $expected) <= [binomial_tolerance $expected $count]}
 }

@@ -1,0 +1,2 @@
+# hand-written: a loop where the arrays should be
+while 1 {}

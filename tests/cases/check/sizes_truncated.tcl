@@ -1,0 +1,77 @@
+# made by tclsh tests/cases/check/make_sizes.tcl: benches/op.sp on cells/sky130 at every corner
+# planted: cut short before ss_lv_hot
+array set sizes {
+    latch.finger_w           1.25
+    latch.l                  0.5
+    latch.fingers            4
+    latch.load_finger_w      1.25
+    latch.load_l             0.5
+    latch.load_fingers       4
+    latch.reset_w            6.0
+    latch.reset_l            0.15
+    bias.mirror_finger_w     4.0
+    bias.mirror_l            1.0
+    bias.mirror_fingers      2
+    bias.cascode_finger_w    5.0
+    bias.cascode_l           0.5
+    bias.cascode_fingers     4
+    bias.mn7_w               0.42
+    bias.mn7_l               8.0
+    bias.mn8_w               0.42
+    bias.mn8_l               0.5
+    bias.mn3_w               1.0
+    bias.mn3_l               2.0
+}
+array set predicted {
+    tt.i_ref                 1.000024e-06
+    tt.i_vin                 1.000425e-06
+    tt.i_tail                3.999541e-06
+    tt.v_in                  7.957435e-03
+    tt.v_tail                9.694277e-01
+    tt.v_reset               6.151853e-01
+    tt.gm_pair               3.053706e-05
+    tt.gm_load               4.131101e-05
+    tt.g_reset               4.112220e-03
+    tt.reset_ratio           1.990859e+02
+    tt.margin_mp1            7.468162e+00
+    tt.margin_mp2            7.633408e+00
+    tt.margin_mp3            7.424921e+00
+    tt.margin_mp4            2.627674e+01
+    tt.margin_mp5            5.656592e+01
+    tt.margin_mp6            1.958570e+01
+    tt.margin_mp8            1.014343e+01
+    tt_lv.i_ref              9.987258e-07
+    tt_lv.i_vin              1.000296e-06
+    tt_lv.i_tail             3.999739e-06
+    tt_lv.v_in               9.843298e-03
+    tt_lv.v_tail             9.712764e-01
+    tt_lv.v_reset            6.151721e-01
+    tt_lv.gm_pair            3.053123e-05
+    tt_lv.gm_load            4.130062e-05
+    tt_lv.g_reset            9.407143e-04
+    tt_lv.reset_ratio        4.555448e+01
+    tt_lv.margin_mp1         6.815294e+00
+    tt_lv.margin_mp2         6.920161e+00
+    tt_lv.margin_mp3         6.682411e+00
+    tt_lv.margin_mp4         2.693499e+01
+    tt_lv.margin_mp5         4.560472e+01
+    tt_lv.margin_mp6         8.649716e+00
+    tt_lv.margin_mp8         1.021602e+01
+    ss_lv_cold.i_ref         1.000014e-06
+    ss_lv_cold.i_vin         1.000300e-06
+    ss_lv_cold.i_tail        3.996605e-06
+    ss_lv_cold.v_in          7.613632e-03
+    ss_lv_cold.v_tail        1.108967e+00
+    ss_lv_cold.v_reset       6.864108e-01
+    ss_lv_cold.gm_pair       3.682426e-05
+    ss_lv_cold.gm_load       4.743095e-05
+    ss_lv_cold.g_reset       7.863801e-05
+    ss_lv_cold.reset_ratio   3.315895e+00
+    ss_lv_cold.margin_mp1    6.043690e+00
+    ss_lv_cold.margin_mp2    6.128420e+00
+    ss_lv_cold.margin_mp3    5.816046e+00
+    ss_lv_cold.margin_mp4    4.494772e+01
+    ss_lv_cold.margin_mp5    6.267394e+01
+    ss_lv_cold.margin_mp6    8.135585e+00
+    ss_lv_cold.margin_mp8    1.699961e+01
+    
