@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set vitalnoise_dir [file dirname [file normalize [info script]]]
-foreach part {ngspice tables lookup trim size check} {
+foreach part {ngspice tables lookup trim size check noise sources} {
     source [file join $vitalnoise_dir $part.tcl]
 }
 unset vitalnoise_dir part
@@ -24,6 +24,10 @@ commands:
   check KIT
         the netlists of cells/KIT at every corner against the predictions
         of build/KIT/sizes.tcl, then the alternating input of benches/reset.sp
+  noise KIT
+        sigma_n at the latch input from .noise at the reset point, for the
+        netlists of cells/KIT at every corner, beside build/KIT/sizes.tcl,
+        and the transient sources that stand in for it
   lookup KIT CORNER DEVICE L GM_ID VDS VSB
         one table point by gm/ID (L in um, DEVICE nmos or pmos)
   help  this text
@@ -87,6 +91,10 @@ proc vitalnoise::main {argv} {
         check {
             if {[llength $argv] != 1} {error "check takes one kit\n$usage"}
             check::main [lindex $argv 0]
+        }
+        noise {
+            if {[llength $argv] != 1} {error "noise takes one kit\n$usage"}
+            noise::main [lindex $argv 0]
         }
         lookup {
             if {[llength $argv] != 7} {error "lookup takes KIT CORNER DEVICE L GM_ID VDS VSB\n$usage"}
