@@ -92,6 +92,7 @@ docs: tables size
 	for kit in $(KITS); do $(DOC_PYTHON) doc/plot_tables.py $$kit || exit 1; done
 	$(DOC_PYTHON) doc/plot_sizing.py sky130
 	cp $(BUILD)/sizing/tables.rst doc/sky130/sizing_tables.rst
+	$(DOC_PYTHON) doc/plot_noise.py sky130 build/tests/sources/slope/run/p1.tsv
 
 clean:
 	rm -rf build

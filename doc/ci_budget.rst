@@ -121,3 +121,35 @@ little. A .noise point of the full deck, with 88 devices and about 900 generator
 cost of an analysis grows faster than the device count. Splitting the deck by length inside one
 process would keep both gains, and is left open, since the tables cost about 6.2 CPU minutes of a CI
 run.
+
+4 Noisy decisions and the sizer
+-------------------------------
+
+The cost of a noisy decision is the largest term of the budget. Table 5 gives the costs measured on
+2026-12-22 on the 8-core machine, one ngspice thread a run, with the trrandom sources of
+doc/sky130/noise.rst at tt and the model load included.
+
+.. list-table:: Table 5. Cost of a noisy decision at tt
+   :header-rows: 1
+
+   * - Netlist
+     - Decisions in the run
+     - Cost a decision (s)
+   * - extracted vn_latch and vn_bias
+     - 200
+     - 0.465
+   * - schematic, fingered
+     - 200
+     - 0.393
+   * - schematic, fingers merged with m
+     - 40
+     - 0.095
+
+The target is 45 ms a decision on the extracted netlist, which the bits bench needs for 90 s a
+corner. It is not met, and signoff/pending lists it with the best cost reached. The trim DAC is not
+drawn yet, so its devices add nothing to these figures; the sizer's M-2M ladder has about 24 devices.
+
+``vitalnoise size sky130`` takes about 65 s and ``vitalnoise check sky130`` about 11 s. The own tests
+of the sizer, the check, the trim sizing, the noise and the sources (tests/size.test, check.test,
+trim.test, noise.test and sources.test) take about 4 minutes together, of which the static checks and
+the P1 slope of tests/sources.test take 2.

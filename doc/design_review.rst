@@ -54,9 +54,10 @@ binding row or that CI could not pass.
      - At tt_lv the input noise was 59 nV/rtHz without MN6 and 94 nV/rtHz to 168 nV/rtHz with it.
      - high
      - MN6 is left out of the noise sum, and its kT/C sampled at release is added as its own term.
-     - The sizer's sigma_n leaves MN6 out and adds its kT/C as its own term; tests/size.test size-1.7
-       (exists) holds each term to a hand value. The .noise sum test and its comparison with eq. (12)
-       at tt do not exist yet (vitalnoise noise is pending).
+     - tests/noise.test (exists): sigma_n from .noise at the reset point leaves MN6 out and adds its
+       kT/C as its own term, a 12 um MN6 does not raise it, leaving MN6 in raises the density, and
+       sigma_n at tt is held to eq. (12) from the device tables (the sizer) within 25 %.
+       tests/size.test size-1.7 (exists) holds the sizer's terms to a hand value.
    * - R5
      - The balancing current of the trim bench was converted to the input with a factor of 2.
      - A source between OUTP and OUTM balances 1 mV at gm x 1 mV / 2.
@@ -199,3 +200,45 @@ parts concerned was built then, and what is still missing is carried in signoff/
        and the budget is recounted with the search decisions of the bits bench.
      - doc/ci_budget.rst (exists) gives the recount. The [[fault]] search_short of
        signoff/source_sky130.toml runs tests/rtl.test rtl-1.* (exists).
+
+4 Findings of the third plan review
+-----------------------------------
+
+The revised plan was read once more, with the drawn SKY130 cells, and two faults were shown. Table 4
+lists them with the tests that cover each.
+
+.. list-table:: Table 4. Findings of the third plan review
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - T1
+     - The bits bench could not meet its target, so CI could not end in 60 minutes.
+     - A noisy decision of the drawn, fingered latch and bias cost 0.44 s on the schematic; a
+       transistor-level acquisition at W = 127 adds 1270 decisions, and one corner would cost about
+       1000 s against 90 s.
+     - high
+     - The bits bench loads the predicted code and runs 2000 tracking decisions, and the noise
+       sources are designed for cost.
+     - doc/sky130/noise.rst, Sec. 6 and doc/ci_budget.rst (exist): 0.465 s a noisy decision on the
+       extracted cells at tt, 0.095 s with merged fingers on the schematic (tests/sources.test
+       sources-3.5 shows the merge exact). The 45 ms target is not met and the bits bench does not
+       exist yet (signoff/pending).
+   * - T2
+     - The DNL rule ruled out the binary-weighted trim and brought no yield.
+     - pfet units of 0.42 um / 10 um spread 5.7 % at 4.4 nA, so a 9-bit binary DAC has 3.9 LSB of step
+       error at 3 sigma, against 0.5 LSB allowed; the loop with that DAC misses 0.70 % after
+       acquisition and none after 40 tracking windows.
+     - medium
+     - No DNL or monotonicity rule; the unit is sized so that the loop, run with sampled bit currents,
+       keeps misses under 1 %, and the largest gap is reported.
+     - The trim sizing of lib/vitalnoise/trim.tcl runs the loop model with sampled M-2M ladders
+       (doc/sky130/sizing.rst, Sec. 4 and Table S5, exist); tests/trim.test and tests/rtl.test
+       rtl-7.* (a DAC with a gap) exist. The run with each sample's measured bit currents needs
+       vn_trim and the trim bench (signoff/pending).
+

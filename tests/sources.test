@@ -92,6 +92,33 @@ test sources-3.2 {a corner outside the locked limits fails} -body {
 } -returnCodes error -result {sky130: no corner 'nocorner' in the locked limits}
 
 # ---------------------------------------------------------------------------
+# Merged fingers
+# ---------------------------------------------------------------------------
+
+test sources-3.3 {fingers merge into one instance with m} -body {
+    vitalnoise::sources::merge_fingers "* cell\nXMP8a d g s b pch w=1 l=1\nXMP8b d g s b pch w=1 l=1\nXMN6 a b c d nch w=2 l=1"
+} -result "* cell\nXMP8 d g s b pch w=1 l=1 m=2\nXMN6 a b c d nch w=2 l=1"
+
+test sources-3.4 {fingers that differ do not merge} -body {
+    vitalnoise::sources::merge_fingers "XMP8a d g s b pch w=1 l=1\nXMP8b d g s b pch w=2 l=1"
+} -returnCodes error -result {merge: finger MP8b differs from the first finger}
+
+test sources-3.5 {merged cells decide as the fingered ones at tt} -body {
+    set merged {}
+    foreach n $netlists {
+        set path [file join $work merged [file tail $n]]
+        file mkdir [file dirname $path]
+        vitalnoise::write_file $path [vitalnoise::sources::merge_fingers [vitalnoise::read_file $n]]
+        lappend merged $path
+    }
+    set bench [file join $root benches decision.sp]
+    set a [dict get [vitalnoise::run_deck sky130 tt $bench $netlists [file join $work fingered]] t_decide_ns]
+    set b [dict get [vitalnoise::run_deck sky130 tt $bench $merged [file join $work merged run]] t_decide_ns]
+    puts [format "sources-3.5 decision time at tt: fingered %.4f ns, merged %.4f ns" $a $b]
+    near $a $b 1e-4
+} -result 1
+
+# ---------------------------------------------------------------------------
 # Second path of sigma_n: the slope of P1 at tt
 # ---------------------------------------------------------------------------
 

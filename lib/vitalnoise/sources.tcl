@@ -362,5 +362,41 @@ proc vitalnoise::sources::slope_run {kit netlists noise count seed dir} {
     set offsets [lmap k {-1.5 -0.5 0.5 1.5} {expr {$k * $sigma}}]
     set r [decisions $kit $corner $netlists $values $offsets $count $seed $dir]
     set fit [fit_p1 [dict get $r shares] $count $sigma]
+    set lines [list "# p1.tsv: written by vitalnoise::sources::slope_run, $kit $corner, seed $seed" \
+        [format "# fit: sigma_n %.6g V, offset %.6g V, .noise sigma_n %.6g V, %d decisions an offset" \
+            [dict get $fit sigma] [dict get $fit vos] $sigma $count] "offset_v\tshare"]
+    foreach {x p} [dict get $r shares] {lappend lines "$x\t$p"}
+    vitalnoise::write_file [file join $dir p1.tsv] [join $lines \n]
     dict merge $r $fit [dict create predicted $sigma]
+}
+
+# ---------------------------------------------------------------------------
+# Merged fingers
+# ---------------------------------------------------------------------------
+# For a bench without mismatch, the fingers of one device (XMP8a, XMP8b,
+# ...) become one instance of the kit's subcircuit with ngspice's instance
+# multiplier m. The project's own cells carry no m=; only this bench copy
+# does. With mismatch the fingers draw apart, and the merge is not exact.
+
+proc vitalnoise::sources::merge_fingers {text} {
+    set out {}
+    set groups [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+?)([a-z])\s+(.*)$} $line -> name letter rest]} {
+            if {![dict exists $groups $name]} {
+                dict set groups $name [list [llength $out] $rest 0]
+                lappend out ""
+            }
+            lassign [dict get $groups $name] index first count
+            if {$rest ne $first} {error "merge: finger $name$letter differs from the first finger"}
+            dict set groups $name [list $index $first [expr {$count + 1}]]
+        } else {
+            lappend out $line
+        }
+    }
+    dict for {name group} $groups {
+        lassign $group index rest count
+        lset out $index "X$name $rest m=$count"
+    }
+    join $out \n
 }
