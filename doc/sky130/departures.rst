@@ -149,7 +149,7 @@ gave 1.59. The wider switch was chosen because MN6 conducts in weak inversion th
 shift of 10 mV changes its conductance by about 1.5 times. The ratio of 3.32 still holds 1.1 after a
 shift of 29 mV.
 
-The own test tests/reset.test runs six cycles with an input alternating between +2 mV and -2 mV
+tests/reset.test runs six cycles with an input alternating between +2 mV and -2 mV
 (benches/reset.sp). The drawn switch follows the input at ss_lv_cold and sf_lv_cold on the schematic,
 and at ss_lv_cold on the extracted cells. The same latch with a 1 um / 0.15 um switch
 (tests/cases/reset/) does not follow the input at ss_lv_cold, as the design review found.

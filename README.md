@@ -8,21 +8,35 @@ on SG13G2.
 
 ## 1 Status
 
-Two SKY130 cells are drawn and pass DRC, LVS and extraction in the sign-off run.
+The tool `bin/vitalnoise` builds device tables of both kits, sizes the SKY130 latch and bias from
+them, checks the emitted netlists in ngspice at every corner, and gives sigma_n from .noise with the
+transient noise sources that stand in for device noise. Two SKY130 cells are drawn and pass DRC, LVS
+and extraction in the sign-off run. The trim loop is written in Verilog (rtl/) with Icarus tests.
 
 | Cell | Devices | Pins |
 |---|---|---|
 | vn_latch | input pair MP8, MP9; cross-coupled loads MN4, MN5; reset switch MN6 | VSS, TAIL, INP, INM, CLK, OUTP, OUTM, NW |
 | vn_bias | cascoded reference mirror 1:1:4 (MP1 to MP6), level shift MN7, MN8; input-node device MN3 | VDD, VSS, IREF, VIN, TAIL, VBP, VBC |
 
-The departures from the paper are given in doc/sky130/departures.rst, the findings of the design review
-and their tests in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.rst. Every open item
-is a row of signoff/pending.
+The sizing is given in doc/sky130/sizing.rst, the noise in doc/sky130/noise.rst, the device tables in
+doc/KIT/tables.rst, the findings of the design review and their tests in doc/design_review.rst, and
+the cost of a CI run in doc/ci_budget.rst. Every open item is a row of signoff/pending.
 
 ## 2 Quick start
 
-    make          # layouts of both cells into build/
-    make test     # own tests, then signoff run on signoff/source_sky130.toml
+    make          # tables of both kits, sizing, layouts and the check of the netlists
+    make test     # the check, own tests, then signoff run on signoff/source_sky130.toml
+    make docs     # figures and generated tables of doc/ (needs matplotlib for /usr/bin/python3)
+    make cells    # copies the sizer's netlists over cells/sky130/ after a change of sizes
+
+| Command | Does |
+|---|---|
+| `bin/vitalnoise tables KIT` | device tables of every corner into build/tables/KIT/ |
+| `bin/vitalnoise size sky130` | sizes, netlists and sizing tables into build/sky130/ |
+| `bin/vitalnoise check sky130` | the netlists of cells/sky130/ against the sizer's predictions |
+| `bin/vitalnoise noise sky130` | sigma_n from .noise and the transient sources of every corner |
+| `bin/vitalnoise lookup KIT CORNER DEVICE L GM_ID VDS VSB` | one table point by gm/ID |
+| `bin/vitalnoise benchmark sky130` | the table build against one ngspice start a length |
 
 ## 3 Tools
 
@@ -34,7 +48,8 @@ The project needs these tools on PATH, with the PDKs under PDK_ROOT (default /op
 | Magic 8.3 | layout generators (layout/sky130/) |
 | ngspice 45 | benches and own tests |
 | KLayout 0.30 | the guard-ring rule (rules/sky130/) |
-| tclsh 8.6 with tcllib | tests and the tool |
+| tclsh 8.6 with tcllib | the tool and the tests (json, math::special) |
+| Icarus Verilog 13, Verilator 5 | RTL tests and lint (tests/rtl/) |
 | Python 3.11 or later | reading the locked limits (tomllib); $PYTHON_EXE needs the klayout module |
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -44,11 +59,13 @@ failing item is listed in signoff/pending.
 
 | Path | Holds |
 |---|---|
-| cells/sky130/ | schematic netlists |
+| cells/sky130/ | schematic netlists, written by the sizer |
 | layout/sky130/ | Magic Tcl generators |
 | rules/sky130/ | the guard-ring rule |
 | benches/ | ngspice decks |
-| kits/, lib/vitalnoise/ | kit description and the ngspice runner used by the tests |
+| bin/, lib/vitalnoise/ | the tool |
+| kits/ | kit descriptions |
+| rtl/ | trim loop, clock generator and behavioural comparator in Verilog |
 | signoff/ | configuration, locked limits (copies) and the pending list |
 | tests/ | tcltest files; tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | design documents |
