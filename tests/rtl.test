@@ -8,7 +8,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests rtl sim.tcl]
+source [file join $root lib vitalnoise loop.tcl]
 source [file join $root tests cases rtl loop.tcl]
 source [file join $root tests listed.tcl]
 set cases [file join $root tests cases rtl]

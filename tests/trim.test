@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests rtl sim.tcl]
+source [file join $root lib vitalnoise loop.tcl]
 set work [file join $root build tests trim]
 file delete -force $work
 file mkdir $work

@@ -1,16 +1,19 @@
 # ---------------------------------------------------------------------------
-# sim.tcl: Icarus runs and checks of the RTL tests
+# loop.tcl: Icarus runs of the trim loop and its comparator
 # ---------------------------------------------------------------------------
 
 namespace eval rtl {
     variable root  [file normalize [file join [file dirname [info script]] .. ..]]
     variable build [file join $root build rtl]
 
-    # Icarus 13; /usr/bin holds an older one
+    # Icarus 13 of /usr/local/bin before PATH, where /usr/bin may hold an
+    # older one; IVERILOG overrides both
     variable iverilog /usr/local/bin/iverilog
+    if {![file executable $iverilog]} {set iverilog [lindex [auto_execok iverilog] 0]}
     if {[info exists ::env(IVERILOG)] && $::env(IVERILOG) ne ""} {
         set iverilog $::env(IVERILOG)
     }
+    if {$iverilog eq "" || ![file executable $iverilog]} {error "rtl: no iverilog found"}
     variable vvp [file join [file dirname $iverilog] vvp]
 }
 
