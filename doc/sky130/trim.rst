@@ -43,9 +43,8 @@ Table 1 lists the ports of rtl/trim_search.v.
 
 The sizer (doc/sky130/sizing.rst, Sec. 4 and Table S5) sets 8 magnitude bits, W = 127 and D = 12, for
 an LSB of 0.2 sigma_n at the range-critical corner. The Icarus tests of tests/rtl.test run the loop at
-9 bits, W = 127, D = 12 and an LSB of 0.2 sigma_n (tests/cases/rtl/loop.tcl), which were set before the
-sizer existed. Table 2 gives their miss rates from the run of ``make test`` on 2026-12-22. A miss is a
-residual over 0.4 sigma_n.
+these values (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a run of
+``tclsh tests/all.tcl -file rtl.test`` on 2026-12-22. A miss is a residual over 0.4 sigma_n.
 
 .. list-table:: Table 2. Miss rates of the loop with the behavioural comparator
    :header-rows: 1
@@ -56,20 +55,22 @@ residual over 0.4 sigma_n.
      - After 10 tracking windows
    * - binary DAC, offsets across the range (rtl-3.1)
      - 500
-     - 0.20 %
+     - 0.40 %
      - 0 %
    * - MSB 1.5 LSB over binary (rtl-7.1)
      - 150
-     - 0.67 %
+     - 2.67 %
      - 0 %
    * - offsets inside that gap (rtl-7.2)
      - 20
      - 15 %
-     - 0 %
+     - 5 %
 
 A ramp of the offset of half an LSB a window is followed (rtl-5.1). A ramp of 0.3 sigma_n a window,
 1.5 LSB at this LSB, outruns the loop's slew of one LSB a window and leaves 2.16 sigma_n after 20
-windows (rtl-5.5); signoff/pending lists it. The one-window error of the behavioural comparator agrees
+windows (rtl-5.5); signoff/pending lists it. A DAC with a gap of 1.5 LSB at the MSB leaves one of the
+20 offsets placed inside the gap outside 0.4 sigma_n after 10 tracking windows (rtl-7.2); the sizer
+counts such gaps in the miss rate of Table S5 with 40 tracking windows. The one-window error of the behavioural comparator agrees
 with the closed-form binomial value (rtl-4.2: 0.3225 against 0.3262 at 0.05 sigma_n).
 
 3 DAC
