@@ -1,2 +1,2 @@
-# hand-written: a loop where the arrays should be
+# test case: a loop where the arrays should be
 while 1 {}
