@@ -4,14 +4,17 @@ CI budget
 1 Measured cost
 ---------------
 
-CI runs ``bash .ci/run``, which calls ``make test``: the layouts of both SKY130 cells, the extraction
-of both cells by ``signoff extract``, the own tests (``tclsh tests/all.tcl``) and
+CI runs ``bash .ci/run``, which calls ``make test``: the device tables of both kits, the sizing of
+the SKY130 cells, their layouts, ``vitalnoise check sky130``, the extraction of both cells by
+``signoff extract``, the own tests (``tclsh tests/all.tcl``) and
 ``signoff run signoff/source_sky130.toml``. The sign-off run holds drc, lvs and pex of vn_latch and
-vn_bias, the decision bench at six corners on the extracted cells, and the fault reset_open.
+vn_bias, the decision bench at six corners on the extracted cells, and the faults reset_open,
+search_short and swapped_tables.
 
-Table 1 gives the wall time of each measurement. Every figure comes from a clean clone of commit
-b88207f with an empty HOME, on the 8-core machine of the project; the 2-core figures were taken on the
-same machine with the run held to two cores by ``taskset -c 0,1``.
+Table 1 gives the wall time of each measurement, from a clean clone with an empty environment
+(``env -i`` with PATH, PDK_ROOT and PYTHON_EXE only) on the 8-core machine of the project. The 2-core
+figures were taken on the same machine with the run held to two cores by ``taskset -c 0,1``. The
+first two rows are of commit b88207f, before the tool existed.
 
 .. list-table:: Table 1. Measured wall time
    :header-rows: 1
@@ -19,16 +22,25 @@ same machine with the run held to two cores by ``taskset -c 0,1``.
    * - Step
      - 8 cores (s)
      - 2 cores (s)
-   * - ``signoff run signoff/source_sky130.toml``
+   * - ``signoff run signoff/source_sky130.toml``, commit b88207f
      - 5.6
      - 10.2
-   * - ``bash .ci/run`` in all
+   * - ``bash .ci/run`` in all, commit b88207f
      - 79
      - 76
+   * - ``bash .ci/run`` in all, commit 6e8d7d6 (8 cores) and 9d9ffa1 (2 cores)
+     - 483
+     - 652
+   * - ``make test`` of that run, commit 9d9ffa1
+     - not taken
+     - 651
+   * - the faults of the sign-off run, commit 9d9ffa1
+     - not taken
+     - 69
 
-The own tests take most of the CI time, and they run one after the other, so two cores are as fast as
-eight. tests/offset.test runs five bisections of 16 transients each, about 5 s apiece, and
-tests/reset.test and tests/decision.test run one transient per case. Every ngspice run uses one thread.
+The own tests take most of the CI time, and they run one after the other, so two cores are not much
+slower than eight. The tables run six corners side by side and gain from more cores. Every ngspice
+run uses one thread.
 
 2 Planned cost
 --------------

@@ -61,6 +61,11 @@ test size-1.7 {sigma_n: white over 1/(4 tau), 1/f from 2.5 kHz, kT/C referred by
     }
 } -result {1 1 1 1}
 
+test size-1.8 {sigma_n: a 1/f density that falls as f^-0.5 integrates as a power} -body {
+    set n [vitalnoise::size::sigma_n 0 1e-12 1e-9 2500 1.0 40e-6 30e-6 27 0.5]
+    list [near [dict get $n flicker] 1.7755e-4 1e-4] [expr {[dict get $n ktc] < 1e-9}]
+} -result {1 1}
+
 # ---------------------------------------------------------------------------
 # Limits and inputs
 # ---------------------------------------------------------------------------

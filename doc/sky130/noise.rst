@@ -35,45 +35,45 @@ the paper from the device tables, doc/sky130/sizing.rst) after the slash.
      - kT/C (mV)
      - white (nV/rtHz)
    * - tt
-     - 0.668 / 0.648
+     - 0.668 / 0.667
      - 0.524 / 0.530
-     - 0.191 / 0.070
+     - 0.191 / 0.171
      - 0.367 / 0.367
      - 55.1 / 54.4
    * - tt_lv
-     - 0.670 / 0.651
+     - 0.670 / 0.669
      - 0.526 / 0.532
-     - 0.191 / 0.070
+     - 0.191 / 0.172
      - 0.368 / 0.368
      - 55.1 / 54.4
    * - ss_lv_cold
-     - 0.564 / 0.539
+     - 0.564 / 0.559
      - 0.436 / 0.437
-     - 0.183 / 0.065
+     - 0.183 / 0.163
      - 0.309 / 0.309
      - 42.7 / 41.6
    * - ss_lv_hot
-     - 0.732 / 0.712
+     - 0.732 / 0.729
      - 0.581 / 0.585
-     - 0.199 / 0.073
+     - 0.199 / 0.175
      - 0.398 / 0.398
      - 65.7 / 64.7
    * - sf_lv_cold
-     - 0.565 / 0.542
+     - 0.565 / 0.562
      - 0.436 / 0.439
-     - 0.180 / 0.065
+     - 0.180 / 0.163
      - 0.311 / 0.311
      - 42.1 / 41.3
    * - ff_hv_hot
-     - 0.727 / 0.714
+     - 0.727 / 0.731
      - 0.576 / 0.586
-     - 0.194 / 0.073
+     - 0.194 / 0.176
      - 0.400 / 0.400
      - 64.3 / 63.9
 
-The two paths agree within 5 % on sigma_n. The 1/f part of the sizer is about 2.7 times low: the
-SKY130 flicker density falls as f^-0.85 (the models' ef of 0.84 to 0.89), while the sizer extends its
-1 Hz table value with a slope of -1. The part is small in quadrature. tests/noise.test holds sigma_n
+The two paths agree within 1 % on sigma_n and within 12 % on the 1/f part. The SKY130 flicker
+density falls as about f^-0.87, and the sizer takes that exponent from a .noise run of each device
+alone at its bias (1 Hz and 10 kHz). tests/noise.test holds sigma_n
 at tt to the sizer within 25 %, shows that a 12 um MN6 does not raise it against the drawn 6 um, and
 that leaving MN6 in the sum raises the density.
 

@@ -45,10 +45,11 @@ Table 1 lists them with the tests that hold each to a hand calculation (tests/si
      - size-1.5, size-1.6
    * - sigma_n
      - the white density over the noise bandwidth 1 / (4 tau) of the regeneration, the 1/f density
-       from bit_rate / decisions (2.5 kHz) up to that bandwidth, and the kT/C that MN6 leaves on
+       from bit_rate / decisions (2.5 kHz) up to that bandwidth with the exponent of each device
+       (about 0.87, from .noise of the device alone at 1 Hz and 10 kHz), and the kT/C that MN6 leaves on
        the outputs at release (2 kT / C across them) referred to the input by g / gm_pair. MN6's
        channel noise is not counted, since the switch is off while the bit is decided (review R4).
-     - size-1.7
+     - size-1.7, size-1.8
 
 The output capacitance is that of the devices at the reset point (both loads, the pair and MN6, from
 the tables) plus the 20 fF that the decision bench puts on each output. Extraction of the drawn latch

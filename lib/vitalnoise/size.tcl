@@ -221,11 +221,19 @@ proc vitalnoise::size::decision_time {c gm_load g_out gm_pair v_resolve v_in} {
 # kT/C that MN6 leaves on the outputs at release (2 kT / C across the
 # outputs), referred to the input by g / gm_pair. MN6's channel noise is
 # not counted, because the switch is off while the bit is decided.
-proc vitalnoise::size::sigma_n {white flicker tau f_low c g gm_pair temp} {
+proc vitalnoise::size::sigma_n {white flicker tau f_low c g gm_pair temp {ef 1.0}} {
     variable boltzmann
     set band [expr {$tau == Inf ? 0.0 : 1.0 / (4.0 * $tau)}]
     set thermal [expr {$white * $band}]
-    set one_over_f [expr {$band > $f_low ? $flicker * log($band / $f_low) : 0.0}]
+
+    # the 1/f part falls as f^-ef
+    if {$band <= $f_low} {
+        set one_over_f 0.0
+    } elseif {abs($ef - 1.0) < 1e-9} {
+        set one_over_f [expr {$flicker * log($band / $f_low)}]
+    } else {
+        set one_over_f [expr {$flicker * ($band ** (1.0 - $ef) - $f_low ** (1.0 - $ef)) / (1.0 - $ef)}]
+    }
     set ktc [expr {2.0 * $boltzmann * ($temp + 273.15) / $c * ($g / $gm_pair) ** 2}]
     dict create sigma [expr {sqrt($thermal + $one_over_f + $ktc)}] \
         thermal [expr {sqrt($thermal)}] flicker [expr {sqrt($one_over_f)}] ktc [expr {sqrt($ktc)}] \
@@ -423,12 +431,23 @@ proc vitalnoise::size::latch_figures {kit corner_name sizes op targets} {
     # input noise and sigma_n, MN6 left out
     lassign [input_density [dict get $pair sth] [dict get $load sth] [dict get $pair sfl] \
         [dict get $load sfl] [dict get $op gm_pair]] white flicker
+    # flicker exponent of each device alone at its bias, weighted by its share
+    set dir [file join $vitalnoise::root build $kit size exponent $corner_name]
+    set ef_pair [dict get [vitalnoise::tables::single $kit $corner_name pmos [dict get $sizes latch.l] \
+        [dict get $pair vgs] [expr {[dict get $op v_tail] - [dict get $op v_reset]}] 0 \
+        [file join $dir pair]] ef]
+    set ef_load [dict get [vitalnoise::tables::single $kit $corner_name nmos \
+        [dict get $sizes latch.load_l] [dict get $load vgs] [dict get $load vgs] 0 \
+        [file join $dir load]] ef]
+    set ef [expr {([dict get $pair sfl] * $ef_pair + [dict get $load sfl] * $ef_load) \
+        / ([dict get $pair sfl] + [dict get $load sfl])}]
     set noise [sigma_n $white $flicker $tau [dict get $targets f_low] $c_extracted $g \
-        [dict get $op gm_pair] [dict get $corner temp]]
+        [dict get $op gm_pair] [dict get $corner temp] $ef]
 
     lassign [decision_time $c_schematic [dict get $op gm_load] [dict get $op g_out] \
         [dict get $op gm_pair] [dict get $d v_resolve] [dict get $targets v_decide]] - t_schematic
     dict create sigma_os $sigma_os sigma_n [dict get $noise sigma] t_schematic $t_schematic \
+        flicker_exponent $ef \
         noise_thermal [dict get $noise thermal] noise_flicker [dict get $noise flicker] \
         noise_ktc [dict get $noise ktc] band [dict get $noise band] \
         white_density $white flicker_density $flicker \
@@ -685,6 +704,7 @@ proc vitalnoise::size::sizes_file {kit sizes figures trim} {
     set keys {i_ref i_vin i_tail v_in v_tail v_reset v_bp v_bc gm_pair gm_load g_out g_reset
         reset_ratio margin_mp1 margin_mp2 margin_mp3 margin_mp4 margin_mp5 margin_mp6 margin_mp8
         sigma_os sigma_n noise_thermal noise_flicker noise_ktc white_density flicker_density
+        flicker_exponent
         c_schematic c_extracted tau t_schematic t_decide}
     dict for {corner f} $figures {
         foreach k $keys {lappend lines [format "    %-24s %.6g" $corner.$k [dict get $f $k]]}

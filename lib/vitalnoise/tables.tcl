@@ -518,8 +518,11 @@ proc vitalnoise::tables::single {kit corner_name kind l vgs vds vsb dir} {
     set curvature [expr {$s1 + $s3 - 2 * $s2}]
     if {!($curvature > 0)} {error "ngspice in $dir: noise spectrum $s1 $s2 $s3 has no flicker part"}
     set sth [expr {($s1 * $s3 - $s2 * $s2) / $curvature}]
+
+    # flicker exponent from 1 Hz to 10 kHz
+    set ef [expr {log10(($s1 - $sth) / ($s2 - $sth)) / 4.0}]
     dict create id [dict get $r id] gm [dict get $r gm] gds [dict get $r gds] \
-        cgg [dict get $r cgg] sth $sth sfl [expr {$s1 - $sth}]
+        cgg [dict get $r cgg] sth $sth sfl [expr {$s1 - $sth}] ef $ef
 }
 
 # Table point by gm/ID against the device alone: a dict of the table's
