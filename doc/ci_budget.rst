@@ -28,14 +28,14 @@ first two rows are of commit b88207f, before the tool existed.
    * - ``bash .ci/run`` in all, commit b88207f
      - 79
      - 76
-   * - ``bash .ci/run`` in all, commit 6e8d7d6 (8 cores) and 9d9ffa1 (2 cores)
-     - 483
+   * - ``bash .ci/run`` in all, commit 78b7183 (8 cores) and 9d9ffa1 (2 cores)
+     - 465
      - 652
-   * - ``make test`` of that run, commit 9d9ffa1
-     - not taken
+   * - ``make test`` of that run
+     - 465
      - 651
-   * - the faults of the sign-off run, commit 9d9ffa1
-     - not taken
+   * - the faults of the sign-off run
+     - 71
      - 69
 
 The own tests take most of the CI time, and they run one after the other, so two cores are not much
