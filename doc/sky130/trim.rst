@@ -55,11 +55,11 @@ these values (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a r
      - After 10 tracking windows
    * - binary DAC, offsets across the range (rtl-3.1)
      - 500
-     - 0.40 %
+     - 1.00 %
      - 0 %
    * - MSB 1.5 LSB over binary (rtl-7.1)
      - 150
-     - 2.67 %
+     - 0.67 %
      - 0 %
    * - offsets inside that gap (rtl-7.2)
      - 20

@@ -199,13 +199,9 @@ proc rtl::write_weights {file loop gap} {
 }
 
 # Offsets in LSB spread uniformly over the range, from a fixed seed
+# offsets of the product's generator, which repeats across Tcl versions
 proc rtl::uniform_offsets {count span seed} {
-    expr {srand($seed)}
-    set offsets {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend offsets [expr {(2.0 * rand() - 1.0) * $span}]
-    }
-    return $offsets
+    vitalnoise::trim::uniform_offsets $count $span $seed
 }
 
 # ---------------------------------------------------------------------------
