@@ -81,9 +81,11 @@ that leaving MN6 in the sum raises the density.
 ---------
 
 The noise is injected as one differential source at the latch input, the place where .noise refers
-it, because one source costs less than one a device and its value comes straight from Table 1. A
-placement at the devices, with a source at the drain of each, was not simulated, so its cost is not
-known. The source is the sum of three parts:
+it, because its value comes straight from Table 1. A placement at the devices, a trrandom current
+source across each of MP8, MP9, MN4 and MN5, costs about the same: with white noise only and a 1 ns
+step, 40 decisions at tt took 0.346 s a decision with the input source and 0.304 s with the four
+device sources (``tclsh doc/sky130/placement.tcl``, run on 2026-12-22). The step of the sources, not
+their count, sets the cost. The source is the sum of three parts:
 
 - white noise, a trrandom gaussian held for 1 ns, of variance S / (2 x 1 ns) for a density S; the
   step lies well inside the regeneration bandwidth of about 100 MHz,
