@@ -156,6 +156,9 @@ doc/sky130/noise.rst at tt and the model load included.
    * - schematic, fingers merged with m
      - 40
      - 0.095
+   * - extracted, windowed source (PWL, step up to 5 ns outside the windows)
+     - 200
+     - 0.072
 
 The target is 45 ms a decision on the extracted netlist, which the bits bench needs for 90 s a
 corner. It is not met, and signoff/pending lists it with the best cost reached. The trim DAC is not

@@ -226,9 +226,9 @@ lists them with the tests that cover each.
      - The bits bench loads the predicted code and runs 2000 tracking decisions, and the noise
        sources are designed for cost.
      - doc/sky130/noise.rst, Sec. 6 and doc/ci_budget.rst (exist): 0.465 s a noisy decision on the
-       extracted cells at tt, 0.095 s with merged fingers on the schematic (tests/sources.test
-       sources-3.5 shows the merge exact). The 45 ms target is not met and the bits bench does not
-       exist yet (signoff/pending).
+       extracted cells at tt with trrandom, 0.072 s with the windowed source (tests/sources.test
+       sources-4.3), 0.095 s with merged fingers on the schematic (sources-3.5 shows the merge
+       exact). The 45 ms target is not met and the bits bench does not exist yet (signoff/pending).
    * - T2
      - The DNL rule ruled out the binary-weighted trim and brought no yield.
      - pfet units of 0.42 um / 10 um spread 5.7 % at 4.4 nA, so a 9-bit binary DAC has 3.9 LSB of step

@@ -143,4 +143,30 @@ test sources-4.2 {fitted sigma_n at tt within 25 % of the .noise prediction} -bo
     near [dict get $r sigma] [dict get $r predicted] 0.25
 } -result 1
 
+test sources-4.3 {windowed sources on the extracted cells: fit within 25 %, and their cost} -body {
+    set predicted [vitalnoise::noise::read_predicted sky130 [file join $root build sky130 sizes.tcl]]
+    set n [vitalnoise::noise::sigma_n sky130 tt $netlists [file join $work window noise] $predicted]
+    set row [lmap key {corner sigma_n thermal flicker ktc white_density flicker_density} {dict get $n $key}]
+    set extracted [lmap c {vn_latch vn_bias} {file join $root build extracted $c.spice}]
+    set r [vitalnoise::sources::slope_run sky130 $extracted $row 50 1 [file join $work window run] windowed]
+    puts [format "sources-4.3 tt, extracted, windowed: P1 fit sigma_n %.3f mV, offset %+.3f mV,\
+        .noise %.3f mV; %.3f s a decision" [expr {1e3 * [dict get $r sigma]}] \
+        [expr {1e3 * [dict get $r vos]}] [expr {1e3 * [dict get $r predicted]}] [dict get $r per_decision]]
+    near [dict get $r sigma] [dict get $r predicted] 0.25
+} -result 1
+
+test sources-4.4 {the windowed source is zero outside its windows and repeats} -body {
+    set v [vitalnoise::sources::values 3e-15 1e-10 2.5e3 1e7 1e-9]
+    dict set v ktc_sigma 0.3e-3
+    set a [vitalnoise::sources::windowed_pwl $v 200e-9 2 5e-9 15e-9 1]
+    set b [vitalnoise::sources::windowed_pwl $v 200e-9 2 5e-9 15e-9 1]
+    regexp {pwl\((.*)\)} $a -> points
+    set outside 1
+    foreach {t x} $points {
+        set phase [expr {fmod($t, 200e-9)}]
+        if {($phase < 94.9e-9 || $phase > 115.1e-9) && $x != 0} {set outside 0}
+    }
+    list [string equal $a $b] $outside [expr {[llength $points] / 2}]
+} -result {1 1 85}
+
 cleanupTests

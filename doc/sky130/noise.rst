@@ -94,7 +94,9 @@ their count, sets the cost. The source is the sum of three parts:
   1.5 dB (tests/sources.test sources-1.2),
 - the kT/C of MN6, a trrandom value held for one period and changed in the middle of the reset phase.
 
-trrandom repeats under ``.option seed`` and is the form of the gated benches. The tool also writes a
+trrandom repeats under ``.option seed`` and is the form of the gated benches. A windowed form,
+written as a PWL from the project's seeded generator, holds the same parts only around each release
+and costs a sixth as much (Sec. 6). The tool also writes a
 trnoise form for interactive runs, which does not repeat between runs. ``vitalnoise noise sky130``
 writes both forms of every corner into build/sky130/noise/. Table 2 gives their values.
 
@@ -176,11 +178,24 @@ found is not out of line with the sources reading high in the static check.
 6 Cost of a noisy decision
 --------------------------
 
-A noisy decision costs 0.465 s on the extracted cells at tt (200 decisions in 93 s, one ngspice
-thread, model load included) and 0.393 s on the schematic. Merging the fingers of each device of the
-schematic into one instance with ngspice's multiplier m (the bench's copy only; the cells carry no
-m=) gives the same decision time to five digits (12.9171 ns, sources-3.5) and cuts the cost to
-0.095 s a decision. The merge holds only without mismatch, since the fingers of one device draw their
-mismatch apart. The target of 45 ms a decision is not reached, and signoff/pending lists it. Gating
-the white source to a window around release by multiplying it with a pulse stopped ngspice with a
-time step too small at the gate's edge, and is not used.
+A noisy decision with the trrandom sources costs 0.465 s on the extracted cells at tt (200 decisions in
+93 s, one ngspice thread, model load included) and 0.393 s on the schematic. The sources force a time
+step of 1 ns over the whole period, and the bench caps the step at 0.25 ns. Gating the trrandom source
+with a pulse stopped ngspice with a time step too small at the gate's edge, and would not have freed
+the step anyway, since trrandom places its breakpoints over the whole run.
+
+The windowed form of lib/vitalnoise/sources.tcl is the lever that works. It writes the input source
+as a PWL that is zero outside a window from 5 ns before release to 15 ns after it, drawn from the
+project's seeded generator (it repeats like trrandom), with the white noise held for 1 ns, MN6's kT/C
+held for the window and the 1/f part as one value a window from first-order recursions at the
+decision rate. Outside the windows the bench lets the step grow to 5 ns. On the extracted cells at tt
+it costs 0.072 s a decision (200 decisions, model load included), and the P1 fit gives sigma_n of
+0.595 mV against 0.668 mV from .noise (tests/sources.test sources-4.3, run on 2026-12-22). A probe run
+of 40 decisions with the same window gave the same decisions with a step cap of 0.25 ns and of 5 ns.
+
+Merging the fingers of each device of the schematic into one instance with ngspice's multiplier m
+(the bench's copy only; the cells carry no m=) gives the same decision time to five digits (12.9171 ns,
+sources-3.5) and cuts the trrandom cost to 0.095 s a decision. The merge holds only without mismatch,
+since the fingers of one device draw their mismatch apart, and it does not apply to the extracted
+netlist. The target of 45 ms a decision on the extracted cells is not reached; signoff/pending lists it
+with the best cost, 0.072 s.

@@ -249,7 +249,7 @@ proc vitalnoise::sources::static_within {ratio} {
 # difference 2 ns before the end of its decision phase. With window set,
 # the source is gated on from window before release to window after it.
 
-proc vitalnoise::sources::decision_deck {kit corner netlists values offsets count seed {window ""}} {
+proc vitalnoise::sources::decision_deck {kit corner netlists values offsets count seed {window ""} {form trrandom}} {
     set vdd [dict get $corner vdd]
     set period 200e-9
     set half [expr {$period / 2}]
@@ -283,9 +283,15 @@ proc vitalnoise::sources::decision_deck {kit corner netlists values offsets coun
         lappend lines [format "vgate ngate 0 pulse(0 1 %g 0.1n 0.1n %g %g)" \
             [expr {$half - $window}] [expr {2 * $window}] $period]
     }
-    lappend lines {*}[lines $values nin trrandom $gate] ".option seed=$seed"
     set total [expr {$cycle * $period}]
-    lappend lines [format ".tran 0.1n %g 0 0.25n" $total]
+    if {$form eq "windowed"} {
+        # the source is zero outside its windows, where steps may be long
+        lappend lines [windowed_pwl $values $period $cycle 5e-9 15e-9 $seed]
+        lappend lines [format ".tran 0.1n %g 0 5n" $total]
+    } else {
+        lappend lines {*}[lines $values nin trrandom $gate] ".option seed=$seed"
+        lappend lines [format ".tran 0.1n %g 0 0.25n" $total]
+    }
     for {set k 1} {$k <= $cycle} {incr k} {
         lappend lines [format ".meas tran d%d FIND v(outd) AT=%g" $k \
             [expr {$k * $period - 2e-9}]]
@@ -295,11 +301,11 @@ proc vitalnoise::sources::decision_deck {kit corner netlists values offsets coun
 }
 
 # Share of ones at each offset, and the run's cost a decision
-proc vitalnoise::sources::decisions {kit corner_name netlists values offsets count seed dir {window ""}} {
+proc vitalnoise::sources::decisions {kit corner_name netlists values offsets count seed dir {window ""} {form trrandom}} {
     set corner [vitalnoise::corner $kit $corner_name]
     file mkdir $dir
     vitalnoise::write_file [file join $dir run.sp] \
-        [decision_deck $kit $corner $netlists $values $offsets $count $seed $window]
+        [decision_deck $kit $corner $netlists $values $offsets $count $seed $window $form]
     set start [clock milliseconds]
     set r [vitalnoise::run_ngspice $kit $dir]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -354,13 +360,13 @@ proc vitalnoise::sources::fit_p1 {shares count sigma_guess} {
 # Second path of sigma_n: noisy decisions at four offsets about zero, a
 # fit of P1, and the cost a decision. noise is a row of noise::table
 # (corner sigma_n thermal flicker ktc white flicker_1hz).
-proc vitalnoise::sources::slope_run {kit netlists noise count seed dir} {
+proc vitalnoise::sources::slope_run {kit netlists noise count seed dir {form trrandom}} {
     lassign $noise corner sigma thermal flicker ktc white flicker_1hz
     set values [values $white $flicker_1hz 2.5e3 1e7 1e-9]
     dict set values ktc_sigma $ktc
     dict set values period 200e-9
     set offsets [lmap k {-1.5 -0.5 0.5 1.5} {expr {$k * $sigma}}]
-    set r [decisions $kit $corner $netlists $values $offsets $count $seed $dir]
+    set r [decisions $kit $corner $netlists $values $offsets $count $seed $dir "" $form]
     set fit [fit_p1 [dict get $r shares] $count $sigma]
     set lines [list "# p1.tsv: written by vitalnoise::sources::slope_run, $kit $corner, seed $seed" \
         [format "# fit: sigma_n %.6g V, offset %.6g V, .noise sigma_n %.6g V, %d decisions an offset" \
@@ -399,4 +405,55 @@ proc vitalnoise::sources::merge_fingers {text} {
         lset out $index "X$name $rest m=$count"
     }
     join $out \n
+}
+
+# ---------------------------------------------------------------------------
+# Windowed sources
+# ---------------------------------------------------------------------------
+# White noise matters only from just before release until the latch has
+# decided. The windowed form writes the input source as a PWL that is zero
+# outside a window around each release, drawn from the project's seeded
+# generator, so that it repeats like trrandom and leaves the simulator free
+# to take long steps in the rest of the period. Within the window: white
+# noise held for ts, MN6's kT/C held for the window, and the 1/f part as one
+# value a window from the bank's sections run as first-order recursions at
+# the decision rate.
+
+proc vitalnoise::sources::windowed_pwl {values period count before after seed} {
+    set ts [dict get $values ts]
+    set state [vitalnoise::trim::stream $seed 11]
+    set ktc [expr {[dict exists $values ktc_sigma] ? [dict get $values ktc_sigma] : 0.0}]
+
+    # 1/f sections at the decision rate
+    set sections {}
+    foreach section [dict get $values sections] {
+        set a [expr {exp(-2.0 * acos(-1.0) * [dict get $section corner] * $period)}]
+        set variance [expr {2.0 * [dict get $section sigma] ** 2 * [dict get $section step] \
+            * acos(-1.0) / 2.0 * [dict get $section corner]}]
+        lappend sections [list $a [expr {sqrt($variance)}] [expr {sqrt($variance) * [vitalnoise::trim::normal state]}]]
+    }
+
+    set points {0 0}
+    set steps [expr {int(round(($before + $after) / $ts))}]
+    for {set k 0} {$k < $count} {incr k} {
+        set slow [expr {$ktc * [vitalnoise::trim::normal state]}]
+        set next {}
+        foreach s $sections {
+            lassign $s a sigma x
+            set x [expr {$a * $x + sqrt(1.0 - $a * $a) * $sigma * [vitalnoise::trim::normal state]}]
+            set slow [expr {$slow + $x}]
+            lappend next [list $a $sigma $x]
+        }
+        set sections $next
+        set t0 [expr {($k + 0.5) * $period - $before}]
+        lappend points [expr {$t0 - 0.01 * $ts}] 0
+        for {set j 0} {$j < $steps} {incr j} {
+            set v [expr {$slow + [dict get $values white_sigma] * [vitalnoise::trim::normal state]}]
+            set t [expr {$t0 + $j * $ts}]
+            lappend points [format %.6g $t] [format %.6g $v] [format %.6g [expr {$t + 0.99 * $ts}]] \
+                [format %.6g $v]
+        }
+        lappend points [format %.6g [expr {$t0 + $steps * $ts}]] 0
+    }
+    return "vnin nin 0 pwl([join $points { }])"
 }
