@@ -6,8 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib vitalnoise ngspice.tcl]
-source [file join $root lib vitalnoise check.tcl]
+source [file join $root lib vitalnoise vitalnoise.tcl]
 set work  [file join $root build tests check]
 set cases [file join $root tests cases check]
 file delete -force $work

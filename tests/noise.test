@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib vitalnoise vitalnoise.tcl]
-source [file join $root lib vitalnoise noise.tcl]
 set work  [file join $root build tests noise]
 set cases [file join $root tests cases noise]
 file delete -force $work
@@ -169,7 +168,15 @@ test noise-3.6 {a latch without MN6 lacks a vector that the split needs} -body {
 } -match glob -result {{*/no_reset/noise.raw: no vector onoise.m.xlatch.xmn6.msky130_fd_pr__nfet_01v8} 0 0}
 
 test noise-3.7 {a spectrum without points is an error} -body {
-    vitalnoise::noise::spectrum sky130 [file join $cases no_points.raw]
+    # the header of a noise spectrum without points, written here since raw
+    # files are run output and are not committed
+    set path [file join $work no_points.raw]
+    file mkdir $work
+    vitalnoise::write_file $path [join [list "Title: no_points.raw: a noise spectrum without points" \
+        "Plotname: Noise Spectral Density Curves" "Flags: real" "No. Variables: 3" "No. Points: 0" \
+        "Variables:" "\t0\tfrequency\tfrequency grid=3" "\t1\tinoise_spectrum\tvoltage-density" \
+        "\t2\tonoise_spectrum\tvoltage-density" "Binary:"] \n]
+    vitalnoise::noise::spectrum sky130 $path
 } -returnCodes error -match glob -result {*no_points.raw: 0 frequencies where the sweep has 101}
 
 test noise-3.8 {a prediction that the sizes lack is an error before any run} -body {

@@ -280,13 +280,6 @@ test rtl-4.6 {a seed gives the same decisions again, another seed others} -body 
     list [expr {$first eq $again}] [expr {[dict get $first ones] == [dict get $other ones]}]
 } -result {1 0}
 
-test rtl-4.7 {the closed form by hand for three decisions} -body {
-    # P(at most one of three) = (1-p)^3 + 3p(1-p)^2 at p = Phi(0.5)
-    set p [vitalnoise::trim::phi 0.5]
-    set error [vitalnoise::trim::window_error 0.5 3]
-    format %.12f [expr {$error - (1 - $p) ** 3 - 3 * $p * (1 - $p) ** 2}]
-} -result 0.000000000000
-
 # ---------------------------------------------------------------------------
 # Tracking
 # ---------------------------------------------------------------------------

@@ -71,13 +71,13 @@ test size-1.8 {sigma_n: a 1/f density that falls as f^-0.5 integrates as a power
 # ---------------------------------------------------------------------------
 
 test size-2.1 {targets come from the locked limits} -body {
-    set limits [vitalnoise::size::limits sky130]
+    set limits [vitalnoise::limits sky130]
     list [dict get [vitalnoise::size::spec $limits decision_time] max] \
         [dict get [vitalnoise::size::spec $limits trimmed_yield] at ratio_max]
 } -result {100 0.4}
 
 test size-2.2 {a spec row that the limits lack is an error} -body {
-    vitalnoise::size::spec [vitalnoise::size::limits sky130] no_such_row
+    vitalnoise::size::spec [vitalnoise::limits sky130] no_such_row
 } -returnCodes error -result {size: no spec row 'no_such_row' in the locked limits}
 
 test size-2.3 {an unknown kit is an error} -body {
@@ -101,12 +101,8 @@ set sizes_file [file join $root build sky130 sizes.tcl]
 proc sized {} {
     global sizes_file
     if {![file readable $sizes_file]} {error "$sizes_file is missing; make size writes it"}
-    set i [interp create -safe]
-    interp eval $i [list eval [vitalnoise::read_file $sizes_file]]
-    set result [list [interp eval $i {array get sizes}] [interp eval $i {array get predicted}] \
-        [interp eval $i {array get trim}]]
-    interp delete $i
-    return $result
+    set arrays [vitalnoise::size::read_arrays $sizes_file]
+    lmap name {sizes predicted trim} {dict get $arrays $name}
 }
 
 test size-3.1 {the netlists written from the sizes are the committed ones} -body {

@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib vitalnoise vitalnoise.tcl]
-source [file join $root lib vitalnoise sources.tcl]
 set work [file join $root build tests sources]
 file delete -force $work
 set netlists [lmap c {vn_latch vn_bias} {file join $root cells sky130 $c.spice}]

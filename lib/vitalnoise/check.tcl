@@ -104,20 +104,11 @@ proc vitalnoise::check::read_sizes {kit file} {
     if {![file readable $file]} {
         error "check $kit: sizes file $file is missing; vitalnoise size $kit writes it"
     }
-    set text [vitalnoise::read_file $file]
-    set interp [interp create -safe]
-    foreach command [$interp eval {info commands}] {
-        if {$command ne "array"} {$interp hide $command}
+    if {[catch {vitalnoise::size::read_arrays $file} arrays]} {
+        error "check $kit: $arrays"
     }
-    try {
-        if {[catch {$interp eval $text} message]} {
-            error "check $kit: $file cannot be read: $message"
-        }
-        set sizes     [$interp eval {array get sizes}]
-        set predicted [$interp eval {array get predicted}]
-    } finally {
-        interp delete $interp
-    }
+    set sizes     [dict get $arrays sizes]
+    set predicted [dict get $arrays predicted]
 
     set result [dict create sizes $ratios predicted {}]
     foreach key [concat [size_keys] [dict keys $ratios]] {

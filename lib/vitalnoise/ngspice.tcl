@@ -35,21 +35,26 @@ proc vitalnoise::load_kit {kit} {
     return ::vitalnoise::kit::$kit
 }
 
+# The locked limits file as a dict, read once a kit through Python's tomllib
+proc vitalnoise::limits {kit} {
+    variable root
+    variable limits_cache
+    if {[info exists limits_cache($kit)]} {return $limits_cache($kit)}
+    set ns [load_kit $kit]
+    set path [file join $root [set ${ns}::limits]]
+    if {![file readable $path]} {
+        error "$kit: limits file $path is missing"
+    }
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec [python] -c $script $path} text]} {
+        error "$kit: cannot read $path: $text"
+    }
+    set limits_cache($kit) [json::json2dict $text]
+}
+
 # The corners of the locked limits, as a list of dicts
 proc vitalnoise::corners {kit} {
-    variable root
-    variable corner_cache
-    if {[info exists corner_cache($kit)]} {return $corner_cache($kit)}
-    set ns [load_kit $kit]
-    set limits [file join $root [set ${ns}::limits]]
-    if {![file readable $limits]} {
-        error "$kit: limits file $limits is missing"
-    }
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))["corner"]))}
-    if {[catch {exec [python] -c $script $limits} text]} {
-        error "$kit: cannot read the corners of $limits: $text"
-    }
-    set corner_cache($kit) [json::json2dict $text]
+    dict get [limits $kit] corner
 }
 
 proc vitalnoise::corner {kit name} {

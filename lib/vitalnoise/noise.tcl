@@ -328,7 +328,7 @@ proc vitalnoise::noise::predicted_figure {predicted corner_name figure} {
 
 # Lowest noise frequency of the limits, bit_rate / decisions of raw_bias
 proc vitalnoise::noise::f_low {kit} {
-    set row [vitalnoise::size::spec [vitalnoise::size::limits $kit] raw_bias]
+    set row [vitalnoise::size::spec [vitalnoise::limits $kit] raw_bias]
     expr {double([dict get $row at bit_rate]) / [dict get $row at decisions]}
 }
 
@@ -405,7 +405,7 @@ proc vitalnoise::noise::main {kit} {
     set dir [file join $root build $kit noise]
     foreach row $rows {
         lassign $row name sigma thermal flicker ktc white flicker_1hz
-        set values [vitalnoise::sources::values $white $flicker_1hz 2.5e3 1e7 1e-9]
+        set values [vitalnoise::sources::values $white $flicker_1hz [f_low $kit] 1e7 1e-9]
         dict set values ktc_sigma $ktc
         dict set values period 200e-9
         foreach form {trrandom trnoise} {
@@ -420,24 +420,15 @@ proc vitalnoise::noise::main {kit} {
     return $rows
 }
 
-# The predicted array of a sizes file as a dict. The file is generated Tcl
-# and runs in a safe interpreter in which only array is left.
+# The predicted array of a sizes file as a dict
 proc vitalnoise::noise::read_predicted {kit file} {
     if {![file readable $file]} {
         error "noise $kit: sizes file $file is missing; vitalnoise size $kit writes it"
     }
-    set interp [interp create -safe]
-    foreach command [$interp eval {info commands}] {
-        if {$command ne "array"} {$interp hide $command}
+    if {[catch {vitalnoise::size::read_arrays $file} arrays]} {
+        error "noise $kit: $arrays"
     }
-    try {
-        if {[catch {$interp eval [vitalnoise::read_file $file]} message]} {
-            error "noise $kit: $file cannot be read: $message"
-        }
-        set predicted [$interp eval {array get predicted}]
-    } finally {
-        interp delete $interp
-    }
+    set predicted [dict get $arrays predicted]
     if {![llength $predicted]} {error "noise $kit: $file holds no predictions"}
     return $predicted
 }

@@ -376,17 +376,6 @@ proc vitalnoise::size::operating_point {kit corner_name sizes} {
 # Limits
 # ---------------------------------------------------------------------------
 
-# The locked limits file as a dict, through Python's tomllib
-proc vitalnoise::size::limits {kit} {
-    set ns [vitalnoise::load_kit $kit]
-    set path [file join $vitalnoise::root [set ${ns}::limits]]
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
-    if {[catch {exec [vitalnoise::python] -c $script $path} text]} {
-        error "$kit: cannot read $path: $text"
-    }
-    json::json2dict $text
-}
-
 # One spec row of the limits by name
 proc vitalnoise::size::spec {limits name} {
     foreach row [dict get $limits spec] {
@@ -485,7 +474,7 @@ proc vitalnoise::size::first_passing {candidates script} {
 proc vitalnoise::size::size {kit} {
     variable paper
     set d [design $kit]
-    set limits [limits $kit]
+    set limits [vitalnoise::limits $kit]
     set corners [lmap c [vitalnoise::corners $kit] {dict get $c name}]
 
     # targets from the locked limits
@@ -499,7 +488,7 @@ proc vitalnoise::size::size {kit} {
         decisions    [dict get $bias_row at decisions] \
         ratio_max    [dict get $trim_row at ratio_max] \
         trim_corners [dict get $trim_row corners]]
-    dict set targets f_low [expr {[dict get $targets bit_rate] / [dict get $targets decisions]}]
+    dict set targets f_low [vitalnoise::noise::f_low $kit]
 
     # start: the paper's pair, loads and currents, the kit's finger plan
     set fingers [dict get $d fingers]
@@ -692,6 +681,28 @@ proc vitalnoise::size::bias_netlist {kit sizes} {
     lappend lines {*}[fingers MP6 [expr {$fc * $ratio}] TAIL VBC X3 VDD $p $wc $lc]
     lappend lines ".ends vn_bias"
     join $lines \n
+}
+
+# The arrays of a sizes file as a dict of sizes, predicted and trim. The
+# file is generated Tcl and runs in a safe interpreter in which only array
+# is left, so that a stray command fails instead of running.
+proc vitalnoise::size::read_arrays {file} {
+    set interp [interp create -safe]
+    foreach command [$interp eval {info commands}] {
+        if {$command ne "array"} {$interp hide $command}
+    }
+    try {
+        if {[catch {$interp eval [vitalnoise::read_file $file]} message]} {
+            error "$file cannot be read: $message"
+        }
+        set result [dict create]
+        foreach name {sizes predicted trim} {
+            dict set result $name [$interp eval [list array get $name]]
+        }
+    } finally {
+        interp delete $interp
+    }
+    return $result
 }
 
 # build/KIT/sizes.tcl: sizes for the layout generators, the predicted

@@ -127,43 +127,24 @@ proc vitalnoise::sources::static_deck {kit corner netlists kind fc {body {}}} {
     join $lines \n
 }
 
-# Density at ff of every device but MN6, and the gain from the input
+# Density at ff of every device but MN6, and the gain from the input, as
+# {f density gain} rows; the sweep and its reading are those of the reset
+# noise of noise.tcl
 proc vitalnoise::sources::static_noise {kit corner_name netlists fc dir} {
     set corner [vitalnoise::corner $kit $corner_name]
     file mkdir $dir
+    set path [file join $dir noise.raw]
+    file delete $path
+    set sweep [format "dec %s %s %s" $vitalnoise::noise::per_decade $vitalnoise::noise::f_start \
+        $vitalnoise::noise::f_stop]
     set body [list "vnin nin 0 dc 0 ac 1" .control "set filetype=binary" \
-        "noise v(ff) vnin dec 10 1e5 1e10 1" "setplot previous" "write noise.raw" \
-        "echo static-end" .endc .end]
+        "noise v(ff) vnin $sweep 1" "setplot previous" "write noise.raw" .endc .end]
     vitalnoise::write_file [file join $dir run.sp] [static_deck $kit $corner $netlists noise $fc $body]
-    set log [vitalnoise::ngspice_batch $kit $dir]
-    if {[string first static-end [vitalnoise::read_file $log]] < 0} {
-        error "$log: the run stopped before its end"
+    vitalnoise::ngspice_batch $kit $dir
+    set spectrum [vitalnoise::noise::spectrum $kit $path]
+    lmap f [dict get $spectrum frequency] s [dict get $spectrum without_reset] g [dict get $spectrum gain] {
+        list $f [expr {$s * $g * $g}] $g
     }
-    lassign [lindex [vitalnoise::tables::read_raw [file join $dir noise.raw]] 0] names rows
-    set devices {}
-    set reset {}
-    set i 0
-    foreach name $names {
-        # a device's total; its generators carry one more field
-        if {[regexp {^onoise\.m\.x[^.]+\.x[^.]+\.m[^.]+$} $name]} {
-            if {[string match *.xmn6.* $name]} {lappend reset $i} else {lappend devices $i}
-        }
-        incr i
-    }
-    if {![llength $devices] || [llength $reset] != 1} {
-        error "[file join $dir noise.raw]: [llength $devices] devices and [llength $reset] MN6 entries"
-    }
-    # the gain from the input is the ratio of the output and input spectra
-    set out [lsearch -exact $names onoise_spectrum]
-    set in [lsearch -exact $names inoise_spectrum]
-    if {$out < 0 || $in < 0} {error "[file join $dir noise.raw]: no onoise or inoise spectrum"}
-    set result {}
-    foreach row $rows {
-        set s 0.0
-        foreach k $devices {set s [expr {$s + [lindex $row $k] ** 2}]}
-        lappend result [list [lindex $row 0] $s [expr {[lindex $row $out] / [lindex $row $in]}]]
-    }
-    return $result
 }
 
 # Trapezoid integral of the density between f1 and f2 of {f s gain} rows
@@ -362,7 +343,7 @@ proc vitalnoise::sources::fit_p1 {shares count sigma_guess} {
 # (corner sigma_n thermal flicker ktc white flicker_1hz).
 proc vitalnoise::sources::slope_run {kit netlists noise count seed dir {form trrandom}} {
     lassign $noise corner sigma thermal flicker ktc white flicker_1hz
-    set values [values $white $flicker_1hz 2.5e3 1e7 1e-9]
+    set values [values $white $flicker_1hz [vitalnoise::noise::f_low $kit] 1e7 1e-9]
     dict set values ktc_sigma $ktc
     dict set values period 200e-9
     set offsets [lmap k {-1.5 -0.5 0.5 1.5} {expr {$k * $sigma}}]
