@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 # The offset that the layout adds must stay under 50 uV, a tenth of the
 # smallest sigma_n expected (0.5 mV). An asymmetric clock route gave 142 uV.
+# The same holds with vn_trim at a zero code in either sign, where the bus
+# that TS joins to one output must be matched on the other.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -11,6 +13,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib vitalnoise ngspice.tcl]
 
 set bench     [file join $root benches offset.sp]
+set zero      [file join $root benches trim_zero.sp]
 set bias      [file join $root cells sky130 vn_bias.spice]
 set extracted [file join $root build extracted]
 set work      [file join $root build tests offset]
@@ -19,6 +22,12 @@ set limit_uv  50.0
 proc offset_uv {corner netlists run {params {}}} {
     global bench work
     dict get [vitalnoise::run_deck sky130 $corner $bench $netlists [file join $work $run] $params] vos_uv
+}
+
+proc zero_uv {corner netlists run sign} {
+    global zero work
+    dict get [vitalnoise::run_deck sky130 $corner $zero $netlists [file join $work $run] \
+        [dict create code_sign $sign]] vos_uv
 }
 
 proc offset_ok {vos_uv} {
@@ -70,5 +79,43 @@ test offset-2.2 {a 55 uV input offset fails} -body {
 test offset-2.3 {a negative offset past the limit fails} -body {
     offset_ok [offset_uv tt [concat [skewed] [list $bias]] skew_neg55 {skew -55e-6}]
 } -result 0
+
+# ---------------------------------------------------------------------------
+# Drawn latch with the trim at zero
+# ---------------------------------------------------------------------------
+
+foreach corner {tt ss_lv_cold} {
+    foreach sign {0 1} {
+        test offset-3.$corner.$sign "extracted latch and trim, TS $sign, within 50 uV at $corner" -body {
+            set vos [zero_uv $corner [lmap c {vn_latch vn_bias vn_trim} {file join $extracted $c.spice}] \
+                zero_${corner}_$sign $sign]
+            puts "offset of the extracted latch with vn_trim at zero, TS $sign, $corner: [format %.1f $vos] uV"
+            if {![offset_ok $vos]} {error "offset $vos uV"}
+            return ok
+        } -result ok
+    }
+}
+
+# The schematic trim without the matching bus SX, which joins the output
+# that S does not feed; its bus S alone offsets the latch by about 0.23 mV
+test offset-3.4 {a trim without the bus SX fails at tt} -body {
+    file mkdir $work
+    set lines {}
+    foreach line [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n] {
+        if {[regexp {^XMX} $line]} continue
+        lappend lines $line
+    }
+    if {[llength $lines] != [llength [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n]] - 10} {
+        error "the trim netlist does not hold the ten devices of SX"
+    }
+    set trim [file join $work vn_trim_no_sx.spice]
+    vitalnoise::write_file $trim [join $lines \n]
+    set netlists [list [file join $root cells sky130 vn_latch.spice] $bias $trim]
+    set high [zero_uv tt $netlists no_sx_1 1]
+    set low  [zero_uv tt $netlists no_sx_0 0]
+    puts "offset of the schematic latch with a trim without SX at tt: TS 1 [format %.1f $high] uV,\
+        TS 0 [format %.1f $low] uV"
+    list [offset_ok $high] [offset_ok $low] [expr {$high < 0 && $low > 0}]
+} -result {0 0 1}
 
 cleanupTests

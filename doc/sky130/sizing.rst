@@ -104,9 +104,22 @@ DNL at the MSB transition are reported. Tables S5 and S6 give the result. tests/
 one-window error of the model to the closed-form binomial value, and tests/rtl.test holds the model's
 miss share to the RTL's.
 
-The units of the ladder conduct a few nA, and a unit of 8 um / 16 um is needed for a spread near 2 %.
-The ladder then takes about 3000 um2 of gate area, half of the 6000 um2 of the source_area row, which
-vn_trim must meet when it is drawn.
+The units of the ladder conduct a few nA, and a unit of 128 um2 is needed for a spread near 2 %. Of
+the two shapes of that area in the list, the sizer takes the shorter one, 16 um / 8 um, which leaves
+the ladder's top node at 1.27 V at ss_lv_cold against 1.34 V for 8 um / 16 um, so that the copy of
+the reference mirror above it keeps its drain voltage at 1.5 V. The ladder takes about 3000 um2 of
+gate area, half of the 6000 um2 of the source_area row.
+
+The kit's models do not divide current as the ideal ladder does. With every unit alike, each bit
+alone into OUTP gave ratios of bit k to bit k-1 from 1.72 at the bottom to 2.07 at the top at
+ss_lv_cold, and an MSB step of about 7 LSB. The sizer therefore sets each shunt's width from the
+measured bit currents (each bit alone into OUTP of the latch in reset, vn_bias feeding the DAC) at
+ss_lv_cold, until every bit is within 0.1 LSB of its binary share, and the reference fingers so that
+the full scale meets the range current at the range-critical corner within 0.5 %. Table S7 gives the
+passes. The split moves with temperature: the MSB step of a DAC corrected at one corner is about
+6 LSB smaller at 85 C than at -40 C. A correction on the mean of tt_lv and ss_lv_cold left a gap of
+2.1 LSB at the MSB at ss_lv_cold, while the correction at the coldest trimmed corner leaves the hot
+corners with an overlap, which a sign-only search bears.
 
 5 Check
 -------

@@ -76,7 +76,51 @@ with the closed-form binomial value (rtl-4.2: 0.3225 against 0.3262 at 0.05 sigm
 3 DAC
 -----
 
-The sizer chooses an M-2M current-division ladder of 8 bits with units of 8 um / 16 um, which spread
-by 1.98 % at their currents of a few nA, and expects a largest gap of 1.67 LSB on average and 4.78 LSB
-at the 95th percentile (Table S5). vn_trim is not designed or drawn yet, so its transfer, DNL and
-mismatch are not measured, and signoff/pending lists the cell.
+3.1 Circuit
+~~~~~~~~~~~
+
+vn_trim is a PMOS M-2M current-division ladder of 8 bits with every gate at VSS. A copy of the
+reference mirror (gate VBP) and its cascode (gate VBC) feeds the top node N7 with 256 LSB. Node k
+feeds bit k through its shunt MSk and node k-1 through two units in parallel (MAka, MAkb); node 0
+feeds the termination MT, which is dumped. Bit k goes to the bus S when T<k> is high and to the dump
+bus SD when it is low, and S goes to OUTP when TS is high and to OUTM when it is low. SD reaches VSS
+through MQD, a device like a sign switch that is always on, so that a shunt's drain sits near the same
+voltage on either path. The bus SX holds switches that are always off and copies the capacitance of
+S, and the output that S does not feed is joined to SX, so that both outputs carry the same load
+whatever TS is. Inverters inside the cell give the complements of T<k> and TS. The netlist has 74
+devices and is written by ``bin/vitalnoise size sky130``.
+
+Table 3 lists the pins.
+
+.. list-table:: Table 3. Pins of vn_trim
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VDD, VSS
+     - supply and ground
+   * - VBP, VBC
+     - mirror and cascode gates from vn_bias
+   * - T7 to T0
+     - magnitude, MSB first; a high bit feeds its current to the output that TS selects
+   * - TS
+     - sign; high feeds OUTP (pushes the decision toward 1, a negative trim voltage in the loop's
+       terms), low feeds OUTM
+   * - OUTP, OUTM
+     - latch outputs
+
+The unit is 16 um / 8 um, sized for a spread near 2 % at a few nA (doc/sky130/sizing.rst, Sec. 4).
+The kit's models split current unevenly in weak inversion, where a series pair conducts more than two
+units. With every shunt one unit wide, bit 1 over bit 0 came out 1.72 at ss_lv_cold and the MSB step
+about 7 LSB. The sizer therefore sets each shunt's width from the bit currents measured at ss_lv_cold
+and the reference fingers' width from the full scale at sf_lv_cold (Table S7 of
+doc/sky130/sizing_tables.rst gives the passes and the widths). The reference fingers come out wider
+than MP1's 4 um partly because the copy sits at a lower drain voltage than MP1 at 1.5 V. The split
+moves with temperature, so the hot corners are left with an MSB step below one LSB (an overlap),
+which a sign-only search bears, and the cold corners with none of the gap that a correction at a
+warmer corner leaves there.
+
+Without SX the bus S alone, joined to one output, offset the latch by +0.226 mV (TS low) and
+-0.231 mV (TS high) at tt with the code at zero, a step of 0.46 mV (about 3 LSB) where the sign
+changes. With SX the two offsets were +-0.019 mV at tt and under 0.001 mV at ss_lv_cold (balancing
+input by bisection on the decision, benches/offset.sp with vn_trim added, 2026-12-22).

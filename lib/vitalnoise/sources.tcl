@@ -229,8 +229,9 @@ proc vitalnoise::sources::static_within {ratio} {
 # the decision bench. Each decision is read as the sign of the output
 # difference 2 ns before the end of its decision phase. With window set,
 # the source is gated on from window before release to window after it.
+# EXTRA holds more instance lines, such as a trim cell and its code.
 
-proc vitalnoise::sources::decision_deck {kit corner netlists values offsets count seed {window ""} {form trrandom}} {
+proc vitalnoise::sources::decision_deck {kit corner netlists values offsets count seed {window ""} {form trrandom} {extra {}}} {
     set vdd [dict get $corner vdd]
     set period 200e-9
     set half [expr {$period / 2}]
@@ -243,7 +244,7 @@ proc vitalnoise::sources::decision_deck {kit corner netlists values offsets coun
         "xlatch 0 TAIL INP INM CLK OUTP OUTM TAIL vn_latch" \
         "cloadp OUTP 0 20f" "cloadm OUTM 0 20f" "eoutd outd 0 OUTP OUTM 1" \
         "einp INP VIN din 0 0.5" "einm INM VIN din 0 -0.5" \
-        "bdin din 0 v=v(doff)+v(nin)"
+        "bdin din 0 v=v(doff)+v(nin)" {*}$extra
 
     # offset steps
     set points [list 0 [lindex $offsets 0]]
@@ -282,11 +283,11 @@ proc vitalnoise::sources::decision_deck {kit corner netlists values offsets coun
 }
 
 # Share of ones at each offset, and the run's cost a decision
-proc vitalnoise::sources::decisions {kit corner_name netlists values offsets count seed dir {window ""} {form trrandom}} {
+proc vitalnoise::sources::decisions {kit corner_name netlists values offsets count seed dir {window ""} {form trrandom} {extra {}}} {
     set corner [vitalnoise::corner $kit $corner_name]
     file mkdir $dir
     vitalnoise::write_file [file join $dir run.sp] \
-        [decision_deck $kit $corner $netlists $values $offsets $count $seed $window $form]
+        [decision_deck $kit $corner $netlists $values $offsets $count $seed $window $form $extra]
     set start [clock milliseconds]
     set r [vitalnoise::run_ngspice $kit $dir]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
