@@ -8,7 +8,7 @@ export PDK_ROOT PYTHON_EXE
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD      := build/sky130
-CELLS      := vn_latch vn_bias
+CELLS      := vn_latch vn_bias vn_trim
 LAYOUT_LIB := layout/sky130/run.tcl layout/sky130/draw.tcl $(BUILD)/sizes.tcl
 KITS       := sky130 sg13g2
 TOOL       := bin/vitalnoise lib/vitalnoise/vitalnoise.tcl lib/vitalnoise/ngspice.tcl \
@@ -47,7 +47,8 @@ $(BUILD)/sizes.tcl: build/tables/sky130/.built signoff/source_sky130.limits.toml
 	bin/vitalnoise size sky130
 
 cells: $(BUILD)/sizes.tcl
-	cp $(BUILD)/cells/vn_latch.spice $(BUILD)/cells/vn_bias.spice cells/sky130/
+	cp $(BUILD)/cells/vn_latch.spice $(BUILD)/cells/vn_bias.spice $(BUILD)/cells/vn_trim.spice \
+	    cells/sky130/
 
 check: $(BUILD)/sizes.tcl
 	bin/vitalnoise check sky130

@@ -10,7 +10,7 @@ set rule [file join $root rules sky130 guard_ring.drc]
 set work [file join $root build tests layout]
 file mkdir $work
 
-foreach cell {vn_latch vn_bias} {
+foreach cell {vn_latch vn_bias vn_trim} {
     test layout-$cell {closed, wide and contacted guard rings} -body {
         set gds [file join $root build sky130 gds $cell.gds]
         exec klayout -b -r $rule -rd gds=$gds -rd cell=$cell \

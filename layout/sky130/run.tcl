@@ -20,6 +20,12 @@ if {[catch {
     if {$sizes(latch.load_finger_w) != $sizes(latch.finger_w) || $sizes(latch.load_l) != $sizes(latch.l)} {
         error "the generators draw the loads as the pair"
     }
+    if {$cell eq "vn_trim"} {
+        if {$trim(trim_nbits) != 8 || [llength $trim(trim_shunt_w)] != 8} {
+            error "trim_nbits is $trim(trim_nbits) with [llength $trim(trim_shunt_w)] shunts;\
+                vn_trim draws 8 bits"
+        }
+    }
     drc off
     snap internal
     cellname rename (UNNAMED) $cell
