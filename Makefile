@@ -16,7 +16,7 @@ TOOL       := bin/vitalnoise lib/vitalnoise/vitalnoise.tcl lib/vitalnoise/ngspic
 SIZER      := $(TOOL) lib/vitalnoise/lookup.tcl lib/vitalnoise/size.tcl lib/vitalnoise/trim.tcl
 DOC_PYTHON ?= /usr/bin/python3
 
-.PHONY: all tables size cells check layouts extracted test docs benchmark clean
+.PHONY: all tables size cells check dac layouts extracted test docs benchmark clean
 
 all: tables size layouts check
 
@@ -53,6 +53,11 @@ cells: $(BUILD)/sizes.tcl
 check: $(BUILD)/sizes.tcl
 	bin/vitalnoise check sky130
 
+# Transfer, mismatch and loop misses of vn_trim. Always run: the command
+# writes its results before it fails on a figure outside its limit.
+dac: $(BUILD)/sizes.tcl
+	bin/vitalnoise dac sky130
+
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
@@ -79,6 +84,7 @@ extracted: layouts
 test: tables size layouts
 	@status=0; \
 	bin/vitalnoise check sky130 || status=1; \
+	bin/vitalnoise dac sky130 || status=1; \
 	signoff extract signoff/source_sky130.toml $(CELLS) || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/source_sky130.toml || status=1; \
@@ -89,10 +95,11 @@ test: tables size layouts
 # Documents
 # ---------------------------------------------------------------------------
 
-docs: tables size
+docs: tables size dac
 	for kit in $(KITS); do $(DOC_PYTHON) doc/plot_tables.py $$kit || exit 1; done
 	$(DOC_PYTHON) doc/plot_sizing.py sky130
 	cp $(BUILD)/sizing/tables.rst doc/sky130/sizing_tables.rst
+	cp $(BUILD)/dac/trim_dac.rst doc/sky130/trim_dac.rst
 	$(DOC_PYTHON) doc/plot_noise.py sky130 build/tests/sources/slope/run/p1.tsv
 
 clean:

@@ -14,6 +14,7 @@ source [file join $root lib vitalnoise ngspice.tcl]
 
 set bench     [file join $root benches offset.sp]
 set zero      [file join $root benches trim_zero.sp]
+set memory    [file join $root benches trim_memory.sp]
 set bias      [file join $root cells sky130 vn_bias.spice]
 set extracted [file join $root build extracted]
 set work      [file join $root build tests offset]
@@ -28,6 +29,15 @@ proc zero_uv {corner netlists run sign} {
     global zero work
     dict get [vitalnoise::run_deck sky130 $corner $zero $netlists [file join $work $run] \
         [dict create code_sign $sign]] vos_uv
+}
+
+# Balancing input of the second decision after a first one forced by PRIOR
+proc memory_uv {corner netlists run prior code} {
+    global memory work
+    set params [dict create prior $prior]
+    for {set k 0} {$k < 8} {incr k} {dict set params t$k [expr {([lindex $code 0] >> $k) & 1}]}
+    dict set params ts [lindex $code 1]
+    dict get [vitalnoise::run_deck sky130 $corner $memory $netlists [file join $work $run] $params] vos_uv
 }
 
 proc offset_ok {vos_uv} {
@@ -117,5 +127,46 @@ test offset-3.4 {a trim without the bus SX fails at tt} -body {
         TS 0 [format %.1f $low] uV"
     list [offset_ok $high] [offset_ok $low] [expr {$high < 0 && $low > 0}]
 } -result {0 0 1}
+
+# ---------------------------------------------------------------------------
+# Memory of the previous decision
+# ---------------------------------------------------------------------------
+# A node of the trim that follows an output through a decision and is not
+# restored by the next release shifts the balance toward repeating the bit.
+# The shift between a first decision forced high and one forced low must
+# stay within the same 50 uV; at P1 near one half it makes the lag-1
+# autocorrelation about 0.4 times the shift over sigma_n.
+
+foreach corner {tt ss_lv_cold} {
+    foreach {name code} {zero {0 0} code16 {16 1}} {
+        test offset-4.$corner.$name "extracted latch and trim at code $code, memory within 50 uV at $corner" -body {
+            set netlists [lmap c {vn_latch vn_bias vn_trim} {file join $extracted $c.spice}]
+            set high [memory_uv $corner $netlists memory_${corner}_${name}_high 5e-3 $code]
+            set low  [memory_uv $corner $netlists memory_${corner}_${name}_low -5e-3 $code]
+            set shift [expr {$low - $high}]
+            puts [format "memory of the extracted latch and trim at %s, code %s: balance %.1f uV after\
+                a high decision, %.1f uV after a low one, shift %.1f uV" $corner $code $high $low $shift]
+            if {![offset_ok $shift]} {error "shift $shift uV"}
+            return ok
+        } -result ok
+    }
+}
+
+test offset-4.latch {the latch alone keeps no memory at tt} -body {
+    global root extracted work
+    set deck [vitalnoise::read_file $memory]
+    regsub -line {^xtrim .*$} $deck "" deck
+    regsub -all -line {^vt[0-7s] .*$} $deck "" deck
+    file mkdir $work
+    set alone [file join $work trim_memory_alone.sp]
+    vitalnoise::write_file $alone $deck
+    set netlists [lmap c {vn_latch vn_bias} {file join $extracted $c.spice}]
+    set high [dict get [vitalnoise::run_deck sky130 tt $alone $netlists [file join $work alone_high] \
+        {prior 5e-3}] vos_uv]
+    set low [dict get [vitalnoise::run_deck sky130 tt $alone $netlists [file join $work alone_low] \
+        {prior -5e-3}] vos_uv]
+    puts [format "memory of the extracted latch alone at tt: shift %.1f uV" [expr {$low - $high}]]
+    offset_ok [expr {$low - $high}]
+} -result 1
 
 cleanupTests

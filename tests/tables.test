@@ -112,6 +112,13 @@ test tables-3.3 {VDS and VSB are interpolated linearly in log ID} -body {
     near [dict get $p id] [expr {4e-5 * sqrt(1.03 * 1.06) * sqrt(1.0 * 0.94)}]
 } -result 1
 
+test tables-3.9 {integer grid values and points interpolate as reals} -body {
+    set table [dict create path integer.tsv grid [dict create l {1 2 4 8} vgs {0 2}]]
+    lassign [vitalnoise::lookup::bracket $table l 3] il tl
+    lassign [vitalnoise::lookup::bracket $table vgs 1] iv tv
+    list $il [format %.6f $tl] $iv [format %.6f $tv]
+} -result {1 0.584963 0 0.500000}
+
 test tables-3.4 {gm/ID above the peak is an error} -body {
     vitalnoise::lookup::point_by_gmid [case good] 0.5 25 0.6 0
 } -returnCodes error -match glob -result {*good.tsv: gm/ID = 25 is above the table's peak at L = 0.5 um, VDS = 0.6 V, VSB = 0 V}

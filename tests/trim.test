@@ -488,4 +488,41 @@ test trim-8.9 {a target under one draw fails, one of exactly one draw runs} -bod
         [dict exists [vitalnoise::trim::spec [dict merge $short {target 0.005}]] draws]
 } -result {{trim: target 0.0049 is below one draw in 200} {trim: unit_target 0.0049 is below one draw in 200} 1}
 
+# ---------------------------------------------------------------------------
+# Unit mismatch at each unit's own current
+# ---------------------------------------------------------------------------
+
+# gm/ID of 10 up to 1.5 nA and 20 above, as a table lookup would give
+proc step_gm_id {w l current} {
+    expr {$current <= 1.5e-9 ? 10.0 : 20.0}
+}
+
+proc negative_gm_id {w l current} {
+    return -1
+}
+
+test trim-9.1 {unit currents of a 3-bit ladder, shunts, series units and termination} -body {
+    lmap i [vitalnoise::trim::unit_currents 3 8e-9] {format %.1f [expr {$i * 1e9}]}
+} -result {1.0 2.0 4.0 1.0 1.0 2.0 2.0 1.0}
+
+test trim-9.2 {each unit's sigma follows its own gm/ID} -body {
+    set spec [dict merge $sky130 [dict create gm_id step_gm_id]]
+    set sigmas [vitalnoise::trim::ladder_sigmas $spec 8 8 3 1e-9]
+    set low  [expr {10.0 * 5.856e-3 / 8.0}]
+    set high [expr {20.0 * 5.856e-3 / 8.0}]
+    lmap s $sigmas {expr {abs($s - $high) < 1e-12 ? "h" : (abs($s - $low) < 1e-12 ? "l" : $s)}}
+} -result {l h h l l h h l}
+
+test trim-9.3 {one sigma for all units gives the same DAC samples as a list of it} -body {
+    set a [vitalnoise::trim::dac_samples 4 1.0 0.02 3 5]
+    set b [vitalnoise::trim::dac_samples 4 1.0 [lrepeat 11 0.02] 3 5]
+    expr {$a eq $b}
+} -result 1
+
+test trim-9.4 {a sigma list of the wrong length, a bad gm/ID command and its bad value fail} -body {
+    list [catch {vitalnoise::trim::dac_samples 4 1.0 {0.02 0.02} 1 5} m1] $m1 \
+        [catch {vitalnoise::trim::check_device [dict merge $sky130 {units {{8 8}} gm_id no_such_command}]} m2] $m2 \
+        [catch {vitalnoise::trim::gm_id_at [dict merge $sky130 {gm_id negative_gm_id}] 8 8 1e-9} m3] $m3
+} -result {1 {trim: 2 unit sigmas where a ladder of 4 bits has 11 units} 1 {trim: gm_id 'no_such_command' is neither a number nor a command} 1 {trim: gm_id gave '-1' at 1e-09 A}}
+
 cleanupTests

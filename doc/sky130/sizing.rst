@@ -104,19 +104,28 @@ DNL at the MSB transition are reported. Tables S5 and S6 give the result. tests/
 one-window error of the model to the closed-form binomial value, and tests/rtl.test holds the model's
 miss share to the RTL's.
 
-The units of the ladder conduct a few nA, and a unit of 128 um2 is needed for a spread near 2 %. Of
-the two shapes of that area in the list, the sizer takes the shorter one, 16 um / 8 um, which leaves
-the ladder's top node at 1.27 V at ss_lv_cold against 1.34 V for 8 um / 16 um, so that the copy of
-the reference mirror above it keeps its drain voltage at 1.5 V. The ladder takes about 3000 um2 of
-gate area, half of the 6000 um2 of the source_area row.
+Each unit's mismatch follows its own gm/ID, read from the PMOS tables at its nominal current at the
+coldest corner: about 21 at the few nA of the bottom units and 18 at the half uA of the MSB shunt (the
+SKY130 pfet's subthreshold slope is far from 1 / (n Vt) with n = 1.3, which gives 38 at -40 C). With
+the single weak-inversion value the model put the spread of the MSB step at 2.79 LSB, against 1.37 LSB
+(tt) and 1.64 LSB (ss_lv_cold) from 16 mismatch samples of the drawn DAC (doc/sky130/trim.rst,
+Sec. 3.3); with the per-unit values it predicts 1.37 LSB.
+
+The unit is 16 um / 8 um. The rows of the vn_trim floorplan are 16 um tall, and shorter units fail
+the ratio correction described next: at 16 um / 2 um and at 16 um / 4 um the correction drove the
+shunt of bit 0 under the kit's least width of 0.42 um, because the split of short units departs
+further from the ideal ladder and a narrow shunt no longer scales with its width. The mismatch model
+alone would accept a smaller unit. At equal area 16 um / 8 um also leaves the ladder's top node at
+1.27 V at ss_lv_cold against 1.34 V for 8 um / 16 um, so that the copy of the reference mirror above
+it keeps some drain voltage at 1.5 V. The ladder takes about 3000 um2 of gate area.
 
 The kit's models do not divide current as the ideal ladder does. With every unit alike, each bit
 alone into OUTP gave ratios of bit k to bit k-1 from 1.72 at the bottom to 2.07 at the top at
 ss_lv_cold, and an MSB step of about 7 LSB. The sizer therefore sets each shunt's width from the
 measured bit currents (each bit alone into OUTP of the latch in reset, vn_bias feeding the DAC) at
 ss_lv_cold, until every bit is within 0.1 LSB of its binary share, and the reference fingers so that
-the full scale meets the range current at the range-critical corner within 0.5 %. Table S7 gives the
-passes. The split moves with temperature: the MSB step of a DAC corrected at one corner is about
+the full scale meets the range current at the range-critical corner with at most 0.5 % to spare.
+Table S7 gives the passes. The split moves with temperature: the MSB step of a DAC corrected at one corner is about
 6 LSB smaller at 85 C than at -40 C. A correction on the mean of tt_lv and ss_lv_cold left a gap of
 2.1 LSB at the MSB at ss_lv_cold, while the correction at the coldest trimmed corner leaves the hot
 corners with an overlap, which a sign-only search bears.

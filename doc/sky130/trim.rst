@@ -87,8 +87,9 @@ bus SD when it is low, and S goes to OUTP when TS is high and to OUTM when it is
 through MQD, a device like a sign switch that is always on, so that a shunt's drain sits near the same
 voltage on either path. The bus SX holds switches that are always off and copies the capacitance of
 S, and the output that S does not feed is joined to SX, so that both outputs carry the same load
-whatever TS is. Inverters inside the cell give the complements of T<k> and TS. The netlist has 74
-devices and is written by ``bin/vitalnoise size sky130``.
+whatever TS is. The keepers MKS and MKX, copies of the mirror at about 0.4 uA each, feed S and SX,
+one into either output. Inverters inside the cell give the complements of T<k> and TS. The netlist
+has 76 devices and is written by ``bin/vitalnoise size sky130``.
 
 Table 3 lists the pins.
 
@@ -122,5 +123,16 @@ warmer corner leaves there.
 
 Without SX the bus S alone, joined to one output, offset the latch by +0.226 mV (TS low) and
 -0.231 mV (TS high) at tt with the code at zero, a step of 0.46 mV (about 3 LSB) where the sign
-changes. With SX the two offsets were +-0.019 mV at tt and under 0.001 mV at ss_lv_cold (balancing
-input by bisection on the decision, benches/offset.sp with vn_trim added, 2026-12-22).
+changes (tests/offset.test, offset-3.4, on the schematic). The cell with SX is held within 50 uV at
+code zero in either sign on the extracted netlist (offset-3).
+
+A bus follows its output down when the latch decides low, and the next release finds it still
+recharging from that output. On the first extracted cell, without keepers and with switches of
+2 um and 4 um, the balancing input of a decision moved by 2.2 mV at code zero and by 2.9 mV at
+code 16 between a previous decision forced high and one forced low at tt (benches/trim_memory.sp,
+tests/offset.test, offset-4), where the latch alone moves by nothing. At P1 near one half such a
+memory gives a lag-1 autocorrelation of about 0.4 times the shift over sigma_n, so the shift is held
+within 50 uV like the static offset. The keepers recharge the buses within the reset phase, and the
+narrow switches (0.42 um and 1 um) keep the buses small. On a copy of that extracted netlist with
+ideal 0.2 uA keepers and the narrow switches the shift was 46 uV at code zero and 98 uV at code 16;
+with 0.4 uA at code 16 it was 21 uV (scratch runs of 2026-12-22, not kept).

@@ -127,10 +127,11 @@ proc vitalnoise::lookup::bracket {table axis x} {
     }
     set a [lindex $values $i]
     set b [lindex $values [expr {$i + 1}]]
+    # grid values and x may be integers, which must not divide as such
     if {$axis eq "l"} {
-        set t [expr {log($x / $a) / log($b / $a)}]
+        set t [expr {log(double($x) / $a) / log(double($b) / $a)}]
     } else {
-        set t [expr {($x - $a) / ($b - $a)}]
+        set t [expr {($x - $a) / double($b - $a)}]
     }
     list $i [expr {min(1.0, max(0.0, $t))}]
 }

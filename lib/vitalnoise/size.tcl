@@ -51,8 +51,11 @@ namespace eval vitalnoise::size {
             v_resolve         0.3
             v_decide          10e-6
             systematic        50e-6
-            trim_switch       {2.0 0.15}
-            trim_sign         {4.0 0.15}
+            trim_units        {{16 8}}
+            trim_min_w        0.42
+            trim_switch       {0.42 0.15}
+            trim_sign         {1.0 0.15}
+            trim_keeper       {12.0 2.0}
             trim_inverter     {0.42 0.42 0.15}
         }
     }
@@ -697,7 +700,15 @@ proc vitalnoise::size::bias_netlist {kit sizes} {
 # path (the long units' current still moves with their drain voltage).
 # SX copies the capacitance of S with switches that are always off, and
 # the output that S does not feed is joined to SX, so both outputs are
-# loaded alike whatever TS is. Without SX the bus alone offset the latch
+# loaded alike whatever TS is. Their far side is at VSS, well below SX,
+# because from VDD they leaked 0.7 nA into that output at tt.
+#
+# A bus follows its output down when the latch decides low and must be
+# recharged before the next release; with only the code's current it was
+# not, and the extracted cell held the previous bit as a hysteresis of
+# 2.2 mV at code 0 and 2.9 mV at code 16 (tt). Each bus therefore carries
+# a keeper current from the mirror (MKS, MKX, about 0.4 uA each, one into
+# either output), and the switches are narrow to keep the buses small. Without SX the bus alone offset the latch
 # by +-0.23 mV at tt with the code at zero; with it, by +-0.02 mV.
 proc vitalnoise::size::trim_netlist {kit sizes trim} {
     set ns [vitalnoise::load_kit $kit]
@@ -713,7 +724,7 @@ proc vitalnoise::size::trim_netlist {kit sizes trim} {
     if {[llength $shunts] != $bits} {
         error "size $kit: [llength $shunts] shunt widths for a DAC of $bits bits"
     }
-    foreach name {switch_w switch_l sign_w sign_l inverter_wn inverter_wp inverter_l} {
+    foreach name {switch_w switch_l sign_w sign_l inverter_wn inverter_wp inverter_l keeper_w keeper_l} {
         set $name [dict get $trim trim_$name]
     }
     lassign [list $switch_w $switch_l $sign_w $sign_l $inverter_wn $inverter_wp $inverter_l] \
@@ -744,10 +755,12 @@ proc vitalnoise::size::trim_netlist {kit sizes trim} {
     lappend lines {*}[fingers MQP 1 OUTP TSB S VDD $p $qw $ql]
     lappend lines {*}[fingers MQM 1 OUTM TS S VDD $p $qw $ql]
     lappend lines {*}[fingers MQD 1 VSS VSS SD VDD $p $qw $ql]
+    lappend lines {*}[fingers MKS 1 S VBP VDD VDD $p $keeper_w $keeper_l]
+    lappend lines {*}[fingers MKX 1 SX VBP VDD VDD $p $keeper_w $keeper_l]
     lappend lines {*}[fingers MXP 1 OUTP TS SX VDD $p $qw $ql]
     lappend lines {*}[fingers MXM 1 OUTM TSB SX VDD $p $qw $ql]
     for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-        lappend lines {*}[fingers MX$k 1 SX VDD VDD VDD $p $sw $sl]
+        lappend lines {*}[fingers MX$k 1 SX VDD VSS VDD $p $sw $sl]
     }
     lappend lines {*}[fingers MIPS 1 TSB TS VDD VDD $p $iwp $il]
     lappend lines {*}[fingers MINS 1 TSB TS VSS VSS $n $iwn $il]
@@ -1026,11 +1039,30 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
     vitalnoise::write_file $path [join $lines \n]
 }
 
+# gm/ID of a PMOS unit of W x L at CURRENT, saturated at 0.2 V with 0.3 V
+# of source-body bias, as the ladder's shunts sit at 1.5 V. A unit longer
+# than the tables is read at their longest length with W scaled alike,
+# which keeps its inversion level.
+proc vitalnoise::size::trim_gm_id {kit corner_name w l current} {
+    set ns [vitalnoise::load_kit $kit]
+    set longest [tcl::mathfunc::max {*}[dict get [set ${ns}::sweep] lengths]]
+    if {$l > $longest} {
+        set w [expr {$w * $longest / $l}]
+        set l $longest
+    }
+    set p [at_current $kit [vitalnoise::corner $kit $corner_name] pmos $w $l $current 0.2 0.3]
+    expr {[dict get $p gm] / [dict get $p id]}
+}
+
 # Trim from lib/vitalnoise/trim.tcl: the range from sigma_os and the
 # systematic offset at every corner, since the pair gm converts it and the
 # range-critical corner is the one of most gm; the LSB against the least
-# sigma_n of any corner. The DAC units conduct a few nA, in weak inversion, so their gm/ID
-# is taken as 1 / (n Vt) with n = 1.3 at the coldest trim corner.
+# sigma_n of any corner. Each DAC unit's mismatch follows its own gm/ID,
+# read from the tables at its current at the coldest corner: the bottom
+# units conduct a few nA in weak inversion, the MSB's half a uA in moderate
+# inversion. A single weak-inversion gm/ID of 1 / (1.3 Vt) made the MSB
+# step's spread 2.79 LSB against 1.37 LSB to 1.64 LSB from 16 mismatch
+# samples of the drawn DAC (bin/vitalnoise dac sky130).
 proc vitalnoise::size::trim_sizing {kit sizes figures targets} {
     variable paper
     set ns [vitalnoise::load_kit $kit]
@@ -1042,12 +1074,16 @@ proc vitalnoise::size::trim_sizing {kit sizes figures targets} {
         dict set corners $c [dict create sigma_os [dict get $f sigma_os] \
             systematic [dict get $d systematic] gm [dict get $f gm_pair]]
         set sigma_n [expr {min($sigma_n, [dict get $f sigma_n])}]
-        set vt [expr {min($vt, [dict get $f vt])}]
+        if {[dict get $f vt] < $vt} {
+            set vt [dict get $f vt]
+            set cold $c
+        }
     }
     set unit [${ns}::mismatch pmos 1.0 1.0]
     set result [vitalnoise::trim::size [dict create sigma_n $sigma_n corners $corners \
         ratio_max [dict get $targets ratio_max] avt [dict get $unit vth] \
-        abeta [dict get $unit beta] gm_id [expr {1.0 / (1.3 * $vt)}]]]
+        abeta [dict get $unit beta] gm_id [list ::vitalnoise::size::trim_gm_id $kit $cold] \
+        units [dict get $d trim_units]]]
     set unit [dict get $result unit chosen]
     # the DAC's reference is a copy of MP1 scaled by its current over IREF
     set grid [set ${ns}::grid]
@@ -1056,12 +1092,14 @@ proc vitalnoise::size::trim_sizing {kit sizes figures targets} {
     lassign [dict get $d trim_switch] switch_w switch_l
     lassign [dict get $d trim_sign] sign_w sign_l
     lassign [dict get $d trim_inverter] inverter_wn inverter_wp inverter_l
+    lassign [dict get $d trim_keeper] keeper_w keeper_l
     set nbits [dict get $result sizes trim_nbits]
     dict merge [dict create trim_sigma_n $sigma_n] [dict get $result sizes] [dict create \
         trim_reference_finger_w [format %.3f $wr] \
         trim_shunt_w [lrepeat $nbits [dict get $result sizes trim_unit_w]] \
         trim_switch_w $switch_w trim_switch_l $switch_l trim_sign_w $sign_w trim_sign_l $sign_l \
         trim_inverter_wn $inverter_wn trim_inverter_wp $inverter_wp trim_inverter_l $inverter_l \
+        trim_keeper_w $keeper_w trim_keeper_l $keeper_l \
         trim_dnl_msb_rms [dict get $unit dnl_msb_rms] trim_miss_acquisition [dict get $unit miss_acq] \
         trim_miss_tracking [dict get $unit miss] trim_dac_area [dict get $unit dac_area]]
 }
@@ -1095,7 +1133,7 @@ proc vitalnoise::size::trim_bits_deck {bits} {
     for {set k 0} {$k < $bits} {incr k} {
         lappend lines "vc$k C$k 0 0" "bt$k T$k 0 V=v(C$k)*v(VDD)"
     }
-    lappend lines .control
+    lappend lines .control op "let zero = i(vap)" "print zero"
     for {set k 0} {$k < $bits} {incr k} {
         if {$k > 0} {lappend lines "alter vc[expr {$k - 1}] dc = 0"}
         lappend lines "alter vc$k dc = 1" op "let bit$k = i(vap)" "print bit$k"
@@ -1104,7 +1142,8 @@ proc vitalnoise::size::trim_bits_deck {bits} {
     join $lines \n
 }
 
-# Bit currents, bit 0 first, of the trim in TRIM at one corner
+# Bit currents over code 0 (the keeper's), bit 0 first, of the trim in
+# TRIM at one corner
 proc vitalnoise::size::trim_bits {kit corner_name sizes trim dir} {
     set bits [dict get $trim trim_nbits]
     file mkdir $dir
@@ -1115,9 +1154,10 @@ proc vitalnoise::size::trim_bits {kit corner_name sizes trim dir} {
     set r [vitalnoise::run_deck $kit $corner_name [file join $dir deck.sp] \
         [lmap c {vn_bias vn_latch vn_trim} {file join $dir $c.spice}] $dir]
     set currents {}
+    if {![dict exists $r zero]} {error "size $kit: trim bits at $corner_name: no zero in $dir"}
     for {set k 0} {$k < $bits} {incr k} {
         if {![dict exists $r bit$k]} {error "size $kit: trim bits at $corner_name: no bit$k in $dir"}
-        set i [dict get $r bit$k]
+        set i [expr {[dict get $r bit$k] - [dict get $r zero]}]
         if {!($i > 0.0)} {error "size $kit: trim bit $k at $corner_name carries $i A"}
         lappend currents $i
     }
@@ -1126,7 +1166,8 @@ proc vitalnoise::size::trim_bits {kit corner_name sizes trim dir} {
 
 # Shunt widths and the reference width, corrected until every bit is
 # within TOLERANCE LSB of its binary share on the mean of CORNERS and the
-# full scale within SPAN of the range current
+# full scale at RANGE_CORNER meets the range current, with at most SPAN
+# to spare
 proc vitalnoise::size::trim_correct {kit sizes trim corners range_corner tolerance span iterations} {
     set ns [vitalnoise::load_kit $kit]
     set grid [set ${ns}::grid]
@@ -1149,9 +1190,10 @@ proc vitalnoise::size::trim_correct {kit sizes trim corners range_corner toleran
         }
         set full [expr {[tcl::mathop::+ {*}[trim_bits $kit $range_corner $sizes $trim \
             [file join $base pass$pass $range_corner]]]}]
-        set scale [expr {[dict get $trim trim_full_scale_current] / $full}]
+        set need [dict get $trim trim_full_scale_current]
+        set scale [expr {$need * (1.0 + $span / 2.0) / $full}]
         lappend history [dict create pass $pass errors $errors full_scale $full]
-        if {$worst <= $tolerance && abs($scale - 1.0) <= $span} {
+        if {$worst <= $tolerance && $full >= $need && $full <= $need * (1.0 + $span)} {
             dict set trim trim_correction $history
             return $trim
         }
@@ -1159,8 +1201,14 @@ proc vitalnoise::size::trim_correct {kit sizes trim corners range_corner toleran
         # a shunt takes about half of its node, so its share moves by half
         # of its width's change
         set widths {}
+        set least [dict get [design $kit] trim_min_w]
         foreach w [dict get $trim trim_shunt_w] e $errors {
-            lappend widths [format %.3f [expr {$grid * round($w / (1.0 + $e) ** 2 / $grid)}]]
+            set w [expr {$grid * round($w / (1.0 + $e) ** 2 / $grid)}]
+            if {$w < $least} {
+                error "size $kit: the trim correction takes a shunt to $w um, under the\
+                    least width of $least um"
+            }
+            lappend widths [format %.3f $w]
         }
         dict set trim trim_shunt_w $widths
         dict set trim trim_reference_finger_w [format %.3f \

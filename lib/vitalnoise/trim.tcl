@@ -460,13 +460,15 @@ proc vitalnoise::trim::unit_normals {nbits seed index} {
     return $values
 }
 
-# Bit voltages of COUNT DAC samples with unit sigma SIGMA_U at an LSB of
-# LSB volts
+# Bit voltages of COUNT DAC samples with unit sigma SIGMA_U (one for all
+# units, or one a unit in the order of ladder_currents) at an LSB of LSB
+# volts
 proc vitalnoise::trim::dac_samples {nbits lsb sigma_u count seed} {
+    set sigmas [unit_list $nbits $sigma_u]
     set reference [expr {$lsb * (1 << $nbits)}]
     set samples {}
     for {set i 0} {$i < $count} {incr i} {
-        set errors [lmap z [unit_normals $nbits $seed $i] {expr {$sigma_u * $z}}]
+        set errors [lmap z [unit_normals $nbits $seed $i] s $sigmas {expr {$s * $z}}]
         lappend samples [lmap share [ladder_currents $nbits $errors] {
             expr {$share * $reference}
         }]
@@ -517,6 +519,56 @@ proc vitalnoise::trim::dac_statistics {nbits sigma_u count seed} {
 proc vitalnoise::trim::unit_sigma {avt abeta gm_id w l} {
     set area [expr {$w * $l}]
     expr {sqrt(($gm_id * $avt / sqrt($area)) ** 2 + ($abeta / sqrt($area)) ** 2)}
+}
+
+# One sigma a unit: SIGMA is one for all units or already a list of them
+proc vitalnoise::trim::unit_list {nbits sigma} {
+    set count [ladder_units $nbits]
+    if {[llength $sigma] == 1} {return [lrepeat $count $sigma]}
+    if {[llength $sigma] != $count} {
+        error "trim: [llength $sigma] unit sigmas where a ladder of $nbits bits has $count units"
+    }
+    return $sigma
+}
+
+# Nominal current of each unit, in the order of ladder_currents, for a
+# reference of REFERENCE amperes: a shunt carries its bit, each unit of a
+# series element half of the bit above its lower node, the termination an LSB
+proc vitalnoise::trim::unit_currents {nbits reference} {
+    set lsb [expr {$reference / double(1 << $nbits)}]
+    set currents {}
+    for {set k 0} {$k < $nbits} {incr k} {lappend currents [expr {$lsb * (1 << $k)}]}
+    for {set k 1} {$k < $nbits} {incr k} {
+        lappend currents [expr {$lsb * (1 << $k) / 2.0}] [expr {$lsb * (1 << $k) / 2.0}]
+    }
+    lappend currents $lsb
+}
+
+# gm/ID of a W x L unit at CURRENT: the spec's gm_id is a number, or a
+# command that is given w, l and the current
+proc vitalnoise::trim::gm_id_at {spec w l current} {
+    set gm_id [dict get $spec gm_id]
+    if {[llength $gm_id] == 1 && [string is double -strict $gm_id]} {return $gm_id}
+    set value [uplevel #0 [list {*}$gm_id $w $l $current]]
+    if {![string is double -strict $value] || !($value > 0.0)} {
+        error "trim: gm_id gave '$value' at [format %.3g $current] A"
+    }
+    return $value
+}
+
+# Sigma of every unit of a W x L ladder of NBITS bits at an LSB current of
+# LSB_CURRENT, each at its own gm/ID
+proc vitalnoise::trim::ladder_sigmas {spec w l nbits lsb_current} {
+    variable gm_id_cache
+    set sigmas {}
+    foreach current [unit_currents $nbits [expr {$lsb_current * (1 << $nbits)}]] {
+        set key [list [dict get $spec gm_id] $w $l [format %.6g $current]]
+        if {![info exists gm_id_cache($key)]} {
+            set gm_id_cache($key) [gm_id_at $spec $w $l $current]
+        }
+        lappend sigmas [unit_sigma [dict get $spec avt] [dict get $spec abeta] $gm_id_cache($key) $w $l]
+    }
+    return $sigmas
 }
 
 # ---------------------------------------------------------------------------
@@ -602,7 +654,15 @@ proc vitalnoise::trim::spec {given} {
 proc vitalnoise::trim::check_device {spec} {
     foreach name {avt gm_id} {
         if {![dict exists $spec $name]} {error "trim: the spec has no $name"}
-        positive $name [dict get $spec $name]
+    }
+    positive avt [dict get $spec avt]
+    set gm_id [dict get $spec gm_id]
+    if {!([llength $gm_id] == 1 && [string is double -strict $gm_id])} {
+        if {![llength [info commands [lindex $gm_id 0]]]} {
+            error "trim: gm_id '$gm_id' is neither a number nor a command"
+        }
+    } else {
+        positive gm_id $gm_id
     }
     set abeta [dict get $spec abeta]
     if {![string is double -strict $abeta] || $abeta < 0.0} {
@@ -618,17 +678,20 @@ proc vitalnoise::trim::check_device {spec} {
     }
 }
 
-# Relative sigma of a unit at CURRENT amperes
-proc vitalnoise::trim::unit_mismatch {spec current} {
+# Relative sigma of the units of a ladder of NBITS bits at an LSB current
+# of CURRENT amperes: one for all units, or a list of one a unit
+proc vitalnoise::trim::unit_mismatch {spec current nbits} {
     set mismatch [dict get $spec unit_mismatch]
     if {[llength $mismatch] == 1 && [string is double -strict $mismatch]} {
         return $mismatch
     }
-    set sigma [uplevel #0 [list {*}$mismatch $current]]
-    if {![string is double -strict $sigma] || $sigma < 0.0} {
-        error "trim: unit_mismatch gave '$sigma' at [format %.3g $current] A"
+    set sigma [uplevel #0 [list {*}$mismatch $nbits $current]]
+    foreach s $sigma {
+        if {![string is double -strict $s] || $s < 0.0} {
+            error "trim: unit_mismatch gave '$sigma' at [format %.3g $current] A"
+        }
     }
-    return $sigma
+    unit_list $nbits $sigma
 }
 
 # ---------------------------------------------------------------------------
@@ -677,7 +740,7 @@ proc vitalnoise::trim::choose {given} {
         set lsb [expr {$range / ((1 << $nbits) - 1)}]
         set lsb_sigma [expr {$lsb / $sigma}]
         set unit_current [expr {$lsb * $gm}]
-        set sigma_u [unit_mismatch $spec $unit_current]
+        set sigma_u [unit_mismatch $spec $unit_current $nbits]
         set samples [dac_samples $nbits $lsb $sigma_u [dict get $spec dac_samples] $seed]
 
         foreach w [dict get $spec window_sizes] {
@@ -744,17 +807,19 @@ proc vitalnoise::trim::choose_unit {given row} {
     set sigma [dict get $spec sigma_n]
     set seed [dict get $spec seed]
     set ratio_max [dict get $spec ratio_max]
-    set range [dict get [range_corner $spec] range]
+    set critical [range_corner $spec]
+    set range [dict get $critical range]
     set offsets [uniform_offsets [dict get $spec draws] $range $seed]
     set nbits [dict get $row nbits]
     set lsb [dict get $row lsb]
+    set unit_current [expr {$lsb * [dict get $critical gm]}]
     set loop [dict create nbits $nbits w [dict get $row w] d [dict get $row d] \
         windows [dict get $spec tracking]]
 
     set rows {}
     foreach unit [lsort -command unit_order $units] {
         lassign $unit w l
-        set sigma_u [unit_sigma [dict get $spec avt] $abeta [dict get $spec gm_id] $w $l]
+        set sigma_u [ladder_sigmas $spec $w $l $nbits $unit_current]
         set samples [dac_samples $nbits $lsb $sigma_u [dict get $spec dac_samples] $seed]
         set shares [miss_shares $loop $sigma $offsets $samples $seed $ratio_max]
         set stats [dac_statistics $nbits $sigma_u [dict get $spec gap_samples] $seed]
@@ -793,8 +858,7 @@ proc vitalnoise::trim::size {given} {
     check_device $spec
     set units [lsort -command unit_order [dict get $spec units]]
     lassign [lindex $units end] w l
-    dict set spec unit_mismatch \
-        [unit_sigma [dict get $spec avt] [dict get $spec abeta] [dict get $spec gm_id] $w $l]
+    dict set spec unit_mismatch [list ::vitalnoise::trim::ladder_sigmas $spec $w $l]
 
     set loop [choose $spec]
     set row [dict get $loop chosen]
@@ -828,7 +892,8 @@ proc vitalnoise::trim::sizes {loop unit} {
         trim_range_corner       [dict get $loop corner] \
         trim_unit_w             [dict get $cell w] \
         trim_unit_l             [dict get $cell l] \
-        trim_unit_sigma         [dict get $cell sigma_u] \
+        trim_unit_sigma         [tcl::mathfunc::max {*}[dict get $cell sigma_u]] \
+        trim_unit_sigma_msb     [lindex [dict get $cell sigma_u] [dict get $row nbits]-1] \
         trim_gap_mean           [dict get $cell gap_mean] \
         trim_gap_p95            [dict get $cell gap_p95]
 }

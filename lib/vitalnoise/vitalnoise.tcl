@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set vitalnoise_dir [file dirname [file normalize [info script]]]
-foreach part {ngspice tables lookup trim size check noise sources} {
+foreach part {ngspice tables lookup trim size check noise sources dac} {
     source [file join $vitalnoise_dir $part.tcl]
 }
 unset vitalnoise_dir part
@@ -28,6 +28,9 @@ commands:
         sigma_n at the latch input from .noise at the reset point, for the
         netlists of cells/KIT at every corner, beside build/KIT/sizes.tcl,
         and the transient sources that stand in for it
+  dac KIT
+        transfer of the trim DAC vn_trim at every corner, and its mismatch
+        samples and loop miss rate at tt and ss_lv_cold, into build/KIT/dac/
   lookup KIT CORNER DEVICE L GM_ID VDS VSB
         one table point by gm/ID (L in um, DEVICE nmos or pmos)
   help  this text
@@ -95,6 +98,13 @@ proc vitalnoise::main {argv} {
         noise {
             if {[llength $argv] != 1} {error "noise takes one kit\n$usage"}
             noise::main [lindex $argv 0]
+        }
+        dac {
+            if {[llength $argv] != 1} {error "dac takes one kit\n$usage"}
+            dac::main [lindex $argv 0]
+        }
+        dac-worker {
+            dac::worker $argv
         }
         lookup {
             if {[llength $argv] != 7} {error "lookup takes KIT CORNER DEVICE L GM_ID VDS VSB\n$usage"}
