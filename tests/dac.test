@@ -45,7 +45,7 @@ proc selected {sign} {
 }
 
 # ---------------------------------------------------------------------------
-# Transfer by hand
+# Transfer against worked figures
 # ---------------------------------------------------------------------------
 # TS = 1 steps 1, 0.75, 1.5, 0.375, 1.375, 1, 1 nA: LSB 1 nA, DNL 0, -0.25,
 # 0.5, -0.625, 0.375, 0, 0; INL 0, -0.25, 0.25, -0.375, 0, 0, 0.
@@ -124,7 +124,7 @@ test dac-2.6 {numbers as ngspice prints them pass, others do not} -body {
 } -result {1 1 1 1 0 0 0 0 0 0 0 0}
 
 # ---------------------------------------------------------------------------
-# Mismatch samples by hand
+# Mismatch samples against worked figures
 # ---------------------------------------------------------------------------
 # Code 0 carries 0.5 nA and full scale 255.5 nA: the LSB is 1 nA. Sample A
 # has bits 1 2 4 8 16 32 63 129 nA and I(127) 126.5 nA: MSB step 3 LSB,

@@ -11,6 +11,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib vitalnoise ngspice.tcl]
+source [file join $root tests listed.tcl]
 
 set bench     [file join $root benches offset.sp]
 set zero      [file join $root benches trim_zero.sp]
@@ -144,11 +145,11 @@ foreach corner {tt ss_lv_cold} {
             set high [memory_uv $corner $netlists memory_${corner}_${name}_high 5e-3 $code]
             set low  [memory_uv $corner $netlists memory_${corner}_${name}_low -5e-3 $code]
             set shift [expr {$low - $high}]
-            puts [format "memory of the extracted latch and trim at %s, code %s: balance %.1f uV after\
-                a high decision, %.1f uV after a low one, shift %.1f uV" $corner $code $high $low $shift]
-            if {![offset_ok $shift]} {error "shift $shift uV"}
-            return ok
-        } -result ok
+            set detail [format "balance %.1f uV after a high decision, %.1f uV after a low one,\
+                shift %.1f uV against 50 uV" $high $low $shift]
+            puts "memory of the extracted latch and trim at $corner, code $code: $detail"
+            listed_miss vitalnoise:trim:memory:$corner:$name [offset_ok $shift] $detail
+        } -result 1
     }
 }
 

@@ -136,3 +136,15 @@ within 50 uV like the static offset. The keepers recharge the buses within the r
 narrow switches (0.42 um and 1 um) keep the buses small. On a copy of that extracted netlist with
 ideal 0.2 uA keepers and the narrow switches the shift was 46 uV at code zero and 98 uV at code 16;
 with 0.4 uA at code 16 it was 21 uV (scratch runs of 2026-12-22, not kept).
+
+The transfer, mismatch and loop figures of Sec. 3.2 to 3.4 are written by ``bin/vitalnoise dac
+sky130`` (lib/vitalnoise/dac.tcl) into build/sky130/dac/trim_dac.rst and copied here by ``make
+docs``. The command runs in ``make test`` and fails on a figure outside its limit that
+signoff/pending does not list: the range at every corner against 4 sigma_os and the systematic
+offset, the full scale at the range-critical corner within 5 % of the sizer's, the spread of the
+MSB step within 30 % of the sizer's prediction, the loop's misses within 1 % and the RTL loop
+against the window model of lib/vitalnoise/trim.tcl within the binomial tolerance. The loop runs
+the product RTL (rtl/trim_loop.v, with rtl/comparator_model.v) on each sample's measured bit
+currents, which is the case of a DAC with measured gaps.
+
+.. include:: trim_dac.rst

@@ -8,17 +8,22 @@
 # ---------------------------------------------------------------------------
 # The ladder units stand in two rows, A above and B below a channel that
 # holds their gate heads and the VSS bus. Row B is row A turned by 180
-# degrees about the origin with every device replaced by its image, so the
-# two units of each series pair are point-symmetric about the array centre.
-# Each unit has its own diffusion, or shares one column with the next unit
-# of its chain, and every row ends in a dummy tied to VDD. Routing runs on
-# metal2 tracks over the rows, which all span the array, and metal3 risers
-# join the two rows. The sign switches sit just past both ends of the
-# array, mirrored about the y axis, each sharing its output column with the
-# replica switch of the bus SX. The reference, its cascode and the dump
-# device fill the left end; the bit switches, the SX dummies and the
-# inverters, one slice a bit, fill the right end, with the inverter NMOS in
-# a P+ ring outside the well.
+# degrees about a point xc left of x = 0, with every device replaced by its
+# image, so the two units of each series pair are point-symmetric. Each
+# unit has its own diffusion, or shares one column with the next unit of
+# its chain. MS1 and MS0 stand one above the other in the place of row B
+# that faces MT, on one poly gate, so both rows hold eleven places. A row
+# ends in a short dummy gate on its own diffusion, tied to VDD. Routing
+# runs on metal2 tracks over the rows and metal3 risers join the two rows.
+# The reference and its cascode fill row B under the stacked shunts.
+#
+# Everything on the buses S and SX sits at the right end. The keepers
+# stand side by side across the channel, MKS then MKX, with the sign
+# switches above (MQP, MXP) and below (MQM, MXM) as mirror images about
+# y = 0, so that S and SX are two equal vertical lines one keeper pitch
+# apart. The bit slices follow, one at the height of each D track, with
+# the dump device and the TS inverter on the channel and the inverter NMOS
+# in a P+ ring outside the well.
 
 set u_w     $trim(trim_unit_w)
 set u_l     $trim(trim_unit_l)
@@ -34,18 +39,21 @@ set r_w     $trim(trim_reference_finger_w)
 set r_l     $sizes(bias.mirror_l)
 set c_w     $sizes(bias.cascode_finger_w)
 set c_l     $sizes(bias.cascode_l)
+set k_w     $trim(trim_keeper_w)
+set k_l     $trim(trim_keeper_l)
 
 # Tracks lie within the unit's height; a narrower shunt reaches its tracks
 # on metal1 above its diffusion.
 set w_max   [tcl::mathfunc::max $u_w {*}$s_ws]
-if {$u_w < 15.0 || $q_w < 3.5} {
-    error "the trim floorplan needs units of 15 um or more and sign switches of 3.5 um or more"
+if {$u_w < 15.0 || $sw_w > 0.5 || $q_w > 1.0} {
+    error "the trim floorplan needs units of 15 um or more, bit switches of 0.5 um\
+        or less and sign switches of 1 um or less"
 }
 
-# rows: each island is net, device, net [, device, net]
+# rows: each island is net, device, net [, device, net]; the stack holds
+# the lower shunt, then the upper one, outer column first
 set row_a {
     {VDD dummy VDD}
-    {D1 MS1 N1}
     {N1 MA2a N2 MA3a N3}
     {D3 MS3 N3}
     {N5 MA6a N6 MA7a N7}
@@ -58,7 +66,7 @@ set row_a {
 }
 set row_b {
     {VDD dummy VDD}
-    {D0 MS0 N0}
+    {stack N1 MS1 D1 N0 MS0 D0}
     {N1 MA2b N2 MA3b N3}
     {D2 MS2 N2}
     {N5 MA6b N6 MA7b N7}
@@ -67,9 +75,9 @@ set row_b {
     {N5 MA5b N4 MA4b N3}
     {N1 MA1b N0}
     {VDD dummy VDD}
-    {VDD dummy VDD}
 }
 
+set d_l     2.0                           ;# dummy gate length
 set gap     0.27                          ;# diffusion between islands
 set ch      0.95                          ;# half the channel
 set edge    0.30                          ;# diffusion to guard ring
@@ -79,15 +87,13 @@ set ring_y  [expr {$ch + $w_max + $edge}] ;# inner edge of the N+ ring, y
 # and the TS inverter on the channel
 set slice_a {7 5 3 1}
 set slice_b {6 4 2 0}
-set y_dvia  1.00                          ;# D via above the switch diffusion
+set y_dvia  [expr {$sw_w / 2}]            ;# D via on the switch diffusion
 
-# fixed tracks, in row coordinates (y above the row's channel edge)
-set fixed(A) {TS 1.0 TSB 2.0 D7 3.0 SD 4.5 D5 6.5 D3 10.0 D1 13.5}
-set fixed(B) {N7 2.0 D6 3.0 S 4.5 SX 5.0 D4 6.5 D2 10.0 D0 13.5}
-set y_out   [expr {-$ch - 3.5}]           ;# OUTP and OUTM pads
-set q_top   [expr {-$ch - 1.6}]           ;# top of the sign switches
+# fixed tracks, in row coordinates (y above the row's channel edge); TS
+# runs only at the right end, and its place stays free over the array
+set fixed(A) {TS 1.0 D7 3.0 SD 4.5 D5 6.5 D3 10.0 D1 13.5}
+set fixed(B) {N7 2.0 D6 3.0 D4 6.5 D2 10.0 D0 13.5}
 set y_tsb   [expr {$ch + [dict get $fixed(A) TS] - $sw_w - 0.83}]  ;# TSB line
-set y_qx    [expr {$q_top - $q_w - 0.415}]                        ;# MX gate contacts
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -102,9 +108,13 @@ proc width_of {device} {
 }
 
 proc island_width {island} {
-    global u_l
+    global u_l d_l
+    if {[lindex $island 0] eq "stack"} {
+        return [expr {2 * $vn::sd + $u_l}]
+    }
+    set l [expr {[lindex $island 1] eq "dummy" ? $d_l : $u_l}]
     set ng [expr {([llength $island] - 1) / 2}]
-    expr {($ng + 1) * $vn::sd + $ng * $u_l}
+    expr {($ng + 1) * $vn::sd + $ng * $l}
 }
 
 # Metal1 line 0.23 um wide from (x1 y1) to (x2 y2), one of them straight,
@@ -133,9 +143,7 @@ proc mcon {x y} {
 # ---------------------------------------------------------------------------
 # Track assignment
 # ---------------------------------------------------------------------------
-# Fixed tracks first, the N nets on the free places of a 0.5 um grid. A
-# place must clear the TSB line, the output pads and the replica gate
-# contacts, which lie at the height of row B beside the array.
+# Fixed tracks first, the N nets on the free places of a 0.5 um grid.
 
 proc row_y {row y} {
     global ch
@@ -148,7 +156,6 @@ foreach row {A B} {
         set track($row,$net) $y
         lappend used [row_y $row $y]
     }
-    if {$row eq "B"} {lappend used $y_tsb $y_out $y_qx}
     set slot 0.5
     for {set k 0} {$k < 8} {incr k} {
         if {[info exists track($row,N$k)]} continue
@@ -167,131 +174,322 @@ foreach row {A B} {
     }
 }
 
+# First place of the 0.5 um grid from lo to hi that no track of the row
+# comes within 0.5 um of; the pads beside the array do not reach in here
+proc free_slot {row lo hi} {
+    global track
+    for {set y [expr {ceil($lo * 2) / 2.0}]} {$y <= $hi} {set y [expr {$y + 0.5}]} {
+        set clear 1
+        foreach name [array names track $row,*] {
+            if {abs($track($name) - $y) < 0.499} {set clear 0}
+        }
+        if {$clear} {return $y}
+    }
+    error "row $row: no free place between $lo and $hi um"
+}
+
 # ---------------------------------------------------------------------------
 # Ladder rows
 # ---------------------------------------------------------------------------
-# Drawn in row coordinates: x from -row_half, diffusion from y = 0 up,
-# gate heads below. Dummies tie source, drain and gate together and reach
-# the ring through local interconnect.
+# Drawn in row coordinates: x from the row's start, diffusion from y = 0
+# up, gate heads below. Row B starts one place further out, so that its
+# islands after the stack face those of row A from the first unit on.
+# Dummies tie source, drain and gate together and reach the ring through
+# local interconnect.
 
-set row_w [expr {-$gap}]
+set place   [expr {[island_width {N0 MT SD}] + $gap}]
+set row_w   [expr {-$gap}]
 foreach island $row_a {set row_w [expr {$row_w + [island_width $island] + $gap}]}
 set row_half [expr {$row_w / 2.0}]
+set xc      [expr {-$place / 2.0}]        ;# centre of the series pairs
 
-proc ladder_row {row islands} {
-    global u_l gap row_half w_max edge track
-    set x [expr {-$row_half}]
+# The lower and upper shunt of the stack share one poly gate from the
+# channel. The lower one reaches its D track over row A on a metal3 riser,
+# and the upper one its N track on a second riser past the lower one.
+lassign [lsearch -inline -index 0 $row_b stack] - - lower - - upper -
+set w_lo    [width_of $lower]
+set w_hi    [width_of $upper]
+set s_d1    [free_slot B 0.5 [expr {$w_lo - 0.4}]]
+set s_n0    [free_slot B [expr {$w_lo + 0.75}] [expr {$track(B,D0) - 1.0}]]
+set s_hi    [vn::snap [expr {max($w_lo + 0.4, $s_n0 - $w_hi / 2.0)}]]
+if {$s_hi + $w_hi + 0.5 > $track(B,D0)} {error "the stacked shunts reach the D0 track"}
+
+# Leftmost x at which a row's net comes up to its track
+proc note_reach {row net cx} {
+    global reach
+    set x [lindex [vn::xy $cx 0] 0]
+    if {![info exists reach($row,$net)] || $x < $reach($row,$net)} {
+        set reach($row,$net) $x
+    }
+}
+
+proc shunt_stack {x nets} {
+    global u_l w_lo w_hi s_d1 s_n0 s_hi track ch
+    lassign $nets n1 - d1 n0 - d0
+    set r [vn::row p $x $w_lo $u_l 1]
+    lassign [dict get $r column] cl cr
+    note_reach A $d1 $cr
+    note_reach B $d0 $cr
+    set gx [lindex [dict get $r gate] 0]
+    vn::gate_head $gx $u_l 0 -1
+    mcon $gx -0.415
+    vn::rect poly [expr {$gx - $u_l / 2}] $w_lo [expr {$gx + $u_l / 2}] $s_hi
+    vn::column_stub $cl $w_lo $track(B,$n1)
+    vn::mcon_strip $cr 0.08 [expr {$w_lo - 0.08}]
+    stack $cr $s_d1
+    set y_a [expr {-2 * $ch - $track(A,$d1)}]
+    vn::riser $cr [expr {$y_a - 0.17}] [expr {$s_d1 + 0.17}]
+    vn::via2 $cr $y_a
+
+    vn::placed 0 $s_hi 1 1 {vn::row p $x $w_hi $u_l 1}
+    vn::mcon_strip $cl [expr {$s_hi + 0.08}] [expr {$s_hi + $w_hi - 0.08}]
+    stack $cl $s_n0
+    vn::riser $cl [expr {$track(B,$n0) - 0.17}] [expr {$s_n0 + 0.17}]
+    vn::via2 $cl $track(B,$n0)
+    vn::placed 0 $s_hi 1 1 {vn::column_stub $cr $w_hi [expr {$track(B,$d0) - $s_hi}]}
+}
+
+proc ladder_row {row x islands} {
+    global u_l d_l gap w_max edge track
     foreach island $islands {
+        if {[lindex $island 0] eq "stack"} {
+            shunt_stack $x [lrange $island 1 end]
+            set x [expr {$x + [island_width $island] + $gap}]
+            continue
+        }
         set nets    [lmap {n d} [concat $island {{}}] {set n}]
         set devices [lrange [lmap {n d} [concat $island {{}}] {set d}] 0 end-1]
         set w       [width_of [lindex $devices 0]]
-        set r [vn::row p $x $w $u_l [llength $devices]]
-        set gates [dict get $r gate]
-        set cols  [dict get $r column]
 
         if {[lindex $devices 0] eq "dummy"} {
-            lassign $cols cl cr
-            vn::dummy_tie [lindex $gates 0] $u_l $cl $cr $w -1
-            foreach cx $cols {
+            set r [vn::row p $x $w $d_l 1]
+            lassign [dict get $r column] cl cr
+            vn::dummy_tie [lindex [dict get $r gate] 0] $d_l $cl $cr $w -1
+            foreach cx [list $cl $cr] {
                 vn::rect li [expr {$cx - 0.085}] [expr {$w - 0.1}] [expr {$cx + 0.085}] \
                     [expr {$w_max + $edge + 0.17}]
             }
         } else {
-            foreach gx $gates {
+            set r [vn::row p $x $w $u_l [llength $devices]]
+            foreach gx [dict get $r gate] {
                 vn::gate_head $gx $u_l 0 -1
                 mcon $gx -0.415
             }
-            foreach cx $cols net $nets {
+            foreach cx [dict get $r column] net $nets {
                 vn::column_stub $cx $w $track($row,$net)
+                note_reach $row $net $cx
             }
         }
         set x [expr {$x + [island_width $island] + $gap}]
     }
 }
 
-vn::placed 0 $ch 1 1 {ladder_row A $row_a}
-vn::placed 0 [expr {-$ch}] -1 -1 {ladder_row B $row_b}
+vn::placed 0 $ch 1 1 {ladder_row A [expr {-$row_half}] $row_a}
+vn::placed [expr {2 * $xc}] [expr {-$ch}] -1 -1 {ladder_row B [expr {-$row_half - $place}] $row_b}
 
 # ---------------------------------------------------------------------------
-# Columns beside the array
+# Right end
 # ---------------------------------------------------------------------------
 
-set x_q     [expr {$row_half + 0.57}]      ;# inner edge of a sign switch
-set x_span  [expr {$x_q + 1.38 + 0.20}]    ;# every track reaches +-x_span
-set xs0     [expr {$x_q + 1.83}]           ;# left edge of the bit slices
+if {$k_l < 1.6} {error "the keeper columns need a keeper length of 1.6 um or more"}
+
+set k_wd    [expr {2 * $vn::sd + $k_l}]    ;# keeper island
+set x_k     [expr {$row_half + 0.30}]      ;# left edge of MKS
+set x_kx    [expr {$x_k + $k_wd + $gap}]   ;# left edge of MKX
+set xs0     [expr {$x_kx + $k_wd + 0.27}]  ;# left edge of the bit slices
 set xi      1.80                           ;# SX dummy and inverter PMOS
-set xn      5.89                           ;# inverter NMOS
+set xn      5.44                           ;# inverter NMOS
 set n_ring  [expr {$xs0 + 4.44}]           ;# outer right edge of the N+ ring
-set p_ring1 [expr {$n_ring + 0.81}]
-set p_ring2 [expr {$xs0 + 7.40}]
-set x_lb    [expr {-$x_q - 1.98}]          ;# right edge of the left block
+set p_ring1 [expr {$n_ring + 0.36}]
+set p_ring2 [expr {$xs0 + 6.95}]
+set n_left  [expr {-$row_half - $edge - $vn::ring_w}]  ;# outer left edge
+set x_span  [expr {$row_half + 0.10}]      ;# N tracks reach +-x_span
 
-set x_s     [expr {$xs0 + 0.18}]           ;# S bus
-set x_sd    [expr {$xs0 + 1.20}]           ;# SD bus
-set x_sx    [expr {$xs0 + $xi + 0.18}]     ;# SX bus
+set x_vbp   [expr {$x_k + $vn::sd + $k_l / 2}]   ;# MKS gate, VBP risers
+set x_tsr   [expr {$x_kx + 1.26}]          ;# TS riser
+set x_tsbr  [expr {$x_kx + 2.06}]          ;# TSB riser
+set x_s     [expr {$xs0 + 0.18}]           ;# S riser of the slices
+set x_sd    [expr {$xs0 + 1.20}]           ;# SD riser
+set x_sx    [expr {$xs0 + $xi + 0.18}]     ;# SX riser
 set y_ts    [row_y A $track(A,TS)]
-set y_s     [row_y B $track(B,S)]
 set y_sd    [row_y A $track(A,SD)]
-set y_sx    [row_y B $track(B,SX)]
-set y_tsbt  [row_y A $track(A,TSB)]
+set y_sj    -1.0                           ;# S jumper to the slices
+set y_xj    -1.6                           ;# SX jumper
+set y_md    -2.75                          ;# bottom of the dump device
+set y_vb    [expr {$ring_y - 0.30}]        ;# VBP line over the bottom ring
+
+# Metal2 that crosses the keeper columns, taken on both sides of y = 0 so
+# that the upper and lower sign switches find places that mirror
+set kc_used [list 0.0 $y_ts $y_tsb $y_sd $y_sj $y_xj]
+foreach row {A B} {
+    foreach k {0 1 2 3 4 5 6 7} {
+        if {[info exists track($row,D$k)]} {lappend kc_used [row_y $row $track($row,D$k)]}
+    }
+}
+set kc_sym [concat $kc_used [lmap y $kc_used {expr {-$y}}]]
+
+proc kc_clear {ys} {
+    global kc_sym
+    foreach y $ys {
+        foreach u $kc_sym {
+            if {abs($u - $y) < 0.499} {return 0}
+        }
+    }
+    return 1
+}
+
+# VBP via over the keeper gate, moved in from the strap to a free place
+set y_kv [expr {$k_w / 2 + 0.415}]
+while {![kc_clear [list $y_kv]]} {
+    set y_kv [expr {$y_kv - 0.05}]
+    if {$y_kv < 1.0} {error "no place for the VBP via over the keepers"}
+}
+lappend kc_sym $y_kv [expr {-$y_kv}]
+
+# sign switch rows: output line, MX gate line and MQ gate line
+set y_q_in [expr {$k_w / 2 + 1.05}]
+while 1 {
+    set y_o   [expr {$y_q_in + $q_w / 2}]
+    set y_hd  [expr {$y_q_in + $q_w + 0.415}]
+    set y_hd2 [expr {$y_hd + 0.55}]
+    if {[kc_clear [list $y_o $y_hd $y_hd2]]} break
+    set y_q_in [expr {$y_q_in + 0.05}]
+    if {$y_hd2 > $ring_y - 0.8} {error "no place for the sign switches"}
+}
+
+# Via2 with its metal2 stretched along y, for a via between two close columns
+proc via2_tall {x y} {
+    vn::crect metal2 $x $y 0.32 0.45
+    vn::crect metal3 $x $y $vn::pad3_w
+    vn::crect via2 $x $y $vn::via2_w
+}
+
+# ---------------------------------------------------------------------------
+# Keepers
+# ---------------------------------------------------------------------------
+# Both drains on the left, the sources on the right. The gates are joined
+# by a poly strap above and below; each strap is contacted over MKS and
+# carries a VBP riser out to the ring, the lower one on to the reference.
+# The upper riser ends there, to give MQP and MXP the same neighbours as
+# MQM and MXM.
+
+foreach x [list $x_k $x_kx] {
+    vn::placed $x [expr {-$k_w / 2}] 1 1 {
+        set r [vn::row p 0 $k_w $k_l 1]
+        foreach c [dict get $r column] {
+            vn::mcon_strip $c 0.08 [expr {$k_w - 0.08}]
+        }
+    }
+}
+
+proc keeper_strap {} {
+    global k_w k_l x_k x_kx x_vbp y_kv y_vb
+    set t  [expr {$k_w / 2 + 0.25}]
+    set yc [expr {$t + 0.165}]
+    vn::rect poly [expr {$x_k + $vn::sd}] $t [expr {$x_kx + $vn::sd + $k_l}] [expr {$t + 0.33}]
+    foreach x [list $x_k $x_kx] {
+        vn::rect poly [expr {$x + $vn::sd}] [expr {$k_w / 2}] [expr {$x + $vn::sd + $k_l}] $t
+    }
+    vn::crect pc $x_vbp $yc $vn::cont
+    vn::rect li [expr {$x_vbp - 0.095}] $t [expr {$x_vbp + 0.095}] [expr {$t + 0.33}]
+    mcon $x_vbp $yc
+    wire1 $x_vbp $yc $x_vbp $y_kv
+    vn::via1 $x_vbp $y_kv
+    vn::via2 $x_vbp $y_kv
+    vn::riser $x_vbp [expr {$y_kv - 0.17}] [expr {$y_vb + 0.17}]
+}
+
+keeper_strap
+vn::placed 0 0 1 -1 {keeper_strap}
 
 # ---------------------------------------------------------------------------
 # Sign switches
 # ---------------------------------------------------------------------------
-# MQP and MXP right, MQM and MXM left, drawn once and mirrored: S column,
-# sign switch, output column, replica switch, SX column. The sign switch
-# gate rises from above, the replica gate from below, each on metal3 to the
-# TS and TSB tracks over row A.
+# MQP over MKS and MXP over MKX, each with its bus column on the left and
+# the output on the right; MQM and MXM are their image below. The MX gate
+# leaves on the lower gate line, the MQ gate on the upper one, each to a
+# riser over MKX.
 
-set q_bot [expr {$q_top - $q_w}]
+proc sign_pair {mq_to mx_to} {
+    global q_w q_l x_k x_kx y_q_in y_o y_hd y_hd2
+    foreach x [list $x_k $x_kx] {
+        vn::placed $x $y_q_in 1 1 {
+            vn::row p 0 $q_w $q_l 1
+            vn::gate_head 0.435 $q_l $q_w 1
+            mcon 0.435 [expr {$q_w + 0.415}]
+            vn::mcon_strip 0.18 0.08 [expr {$q_w - 0.08}]
+            vn::mcon_strip 0.69 0.08 [expr {$q_w - 0.08}]
+            vn::via1 0.69 [expr {$q_w / 2}]
+        }
+    }
+    vn::track $y_o [expr {$x_k + 0.53}] [expr {$x_kx + 0.85}]
 
-proc sign_switch {} {
-    global q_w q_l q_bot q_top y_s y_sx y_out y_tsb y_qx y_ts y_tsbt
-    vn::row p 0 $q_w $q_l 2
-    vn::gate_stub 0.435 $q_l $q_w 1 [expr {$y_tsb - $q_bot}]
-    vn::gate_head 0.945 $q_l 0 -1
-    set y_top [expr {max($y_ts, $y_tsbt) + 0.17 - $q_bot}]
-    set y_g1  [expr {$y_tsb - $q_bot}]
-    set y_g2  [expr {$y_qx - $q_bot}]
-    mcon 0.945 $y_g2
-    stack 0.945 $y_g2
-    vn::riser 0.945 [expr {$y_g2 - 0.17}] $y_top
-    vn::track $y_g1 0.015 0.595
-    vn::via2 0.035 $y_g1
-    vn::riser 0.035 [expr {$y_g1 - 0.17}] $y_top
-    vn::column_stub 0.18 $q_w [expr {$y_s - $q_bot}]
-    vn::column_stub 0.69 $q_w [expr {$y_out - $q_bot}]
-    vn::column_stub 1.2 $q_w [expr {$y_sx - $q_bot}]
+    set xq [expr {$x_k + 0.435}]
+    wire1 $xq $y_hd $xq $y_hd2
+    vn::via1 $xq $y_hd2
+    vn::track $y_hd2 [expr {$xq - 0.16}] [expr {$mq_to + 0.225}]
+    vn::via2 $mq_to $y_hd2
+    set xx [expr {$x_kx + 0.435}]
+    vn::via1 $xx $y_hd
+    vn::track $y_hd [expr {$xx - 0.16}] [expr {$mx_to + 0.225}]
+    vn::via2 $mx_to $y_hd
 }
 
-vn::placed $x_q $q_bot 1 1 {sign_switch}
-vn::placed [expr {-$x_q}] $q_bot -1 1 {sign_switch}
-vn::via2 [expr {$x_q + 0.945}] $y_ts
-vn::via2 [expr {$x_q + 0.035}] $y_tsbt
-vn::via2 [expr {-$x_q - 0.035}] $y_ts
-vn::via2 [expr {-$x_q - 0.945}] $y_tsbt
+sign_pair $x_tsbr $x_tsr
+vn::placed 0 0 1 -1 {sign_pair $x_tsr $x_tsbr}
+
+foreach x [list $x_tsr $x_tsbr] {
+    vn::riser $x [expr {-$y_hd2 - 0.17}] [expr {$y_hd2 + 0.17}]
+}
+
+# S and SX lines from MQM or MXM through the keeper drain to MQP or MXP,
+# and the source lines from ring to ring
+set y_q_out [expr {$y_q_in + $q_w - 0.02}]
+foreach x [list [expr {$x_k + 0.18}] [expr {$x_kx + 0.18}]] {
+    vn::rect metal1 [expr {$x - 0.115}] [expr {-$y_q_out}] [expr {$x + 0.115}] $y_q_out
+}
+foreach x [list [expr {$x_k + $k_wd - 0.18}] [expr {$x_kx + $k_wd - 0.18}]] {
+    vn::rect metal1 [expr {$x - 0.115}] [expr {-$ring_y}] [expr {$x + 0.115}] $ring_y
+}
+
+# Jumpers to the slice risers. The SX jumper runs on past its line to the
+# left by as much as the SX riser lies beyond the S riser, to give both
+# jumpers one length.
+vn::via1 [expr {$x_k + 0.18}] $y_sj
+vn::track $y_sj [expr {$x_k + 0.02}] [expr {$x_s + 0.225}]
+vn::via2 $x_s $y_sj
+vn::via1 [expr {$x_kx + 0.18}] $y_xj
+vn::track $y_xj [expr {$x_sx - ($x_s - $x_k - 0.18) - 0.16}] [expr {$x_sx + 0.225}]
+vn::via2 $x_sx $y_xj
 
 # ---------------------------------------------------------------------------
 # Bit slices
 # ---------------------------------------------------------------------------
 # Slice coordinates: y = 0 at the bottom of the switch diffusion. MWk and
-# MDk share the Dk column; T<k> runs on metal1 from the MDk head to the
-# inverter gates and TkB from the MWk head to the inverter drains. Both
-# cross the rings on metal2.
+# MDk share the Dk column, which takes the D track on the diffusion; S
+# leaves upward on metal1 to clear it. T<k> runs on metal1 from the MDk
+# head to the inverter gates and TkB from the MWk head to the inverter
+# drains. Both cross the rings on metal2.
 
 # SX dummy MXk (when dummy is 1) and inverter PMOS on their own islands,
-# inverter NMOS past the rings. The dummy gate and both VDD columns reach
-# the ring on local interconnect below the devices.
+# inverter NMOS past the rings. The dummy gate and the PMOS source reach
+# the N+ ring on local interconnect below the devices; the far side of the
+# dummy crosses to the P+ ring on metal2.
 proc inverter {dummy} {
-    global xi xn i_wp i_wn i_l xs0 n_ring p_ring2 sw_w sw_l
+    global xi xn i_wp i_wn i_l xs0 n_ring p_ring1 p_ring2 sw_w sw_l y_dvia
     set xp [expr {$xi + 1.14}]
     set li_x [expr {$xp + 0.095}]
     if {$dummy} {
+        set x_p [expr {$p_ring1 - $xs0 + $vn::ring_w / 2}]
         vn::row p $xi $sw_w $sw_l 1
         vn::gate_head [expr {$xi + 0.435}] $sw_l 0 -1
         vn::mcon_strip [expr {$xi + 0.18}] 0.08 [expr {$sw_w - 0.08}]
-        stack [expr {$xi + 0.18}] 0.35
-        vn::rect li [expr {$xi + 0.605}] -0.3 [expr {$xi + 0.775}] 0
+        vn::via1 [expr {$xi + 0.18}] $y_dvia
+        via2_tall [expr {$xi + 0.18}] $y_dvia
+        vn::mcon_strip [expr {$xi + 0.69}] 0.08 [expr {$sw_w - 0.08}]
+        vn::via1 [expr {$xi + 0.69}] $y_dvia
+        vn::track $y_dvia [expr {$xi + 0.53}] [expr {$x_p + 0.16}]
+        vn::via1 $x_p $y_dvia
         set li_x [expr {$xi + 0.34}]
     }
     vn::row p $xp $i_wp $i_l 1
@@ -331,17 +529,18 @@ proc bit_slice {k} {
     foreach cx {0.18 0.69 1.2} {
         vn::mcon_strip $cx 0.08 [expr {$sw_w - 0.08}]
     }
-    stack 0.18 0.35
-    stack 1.2 0.35
+    vn::rect metal1 0.065 0.02 0.295 0.9
+    stack 0.18 0.9
     vn::via1 0.69 $y_dvia
+    vn::via1 1.2 $y_dvia
+    via2_tall 1.2 $y_dvia
 
     inverter 1
     set y_g [expr {$sw_w + 0.415}]
     wire1 0.945 $y_g [expr {$xi + 1.575}] $y_g
     wire1 0.435 -0.415 [expr {$xi + 1.83}] -0.415
     vn::track $y_g [expr {$xi + 1.415}] [expr {$xn + 0.595}]
-    vn::pin T$k metal2 [expr {$::n_ring - $::xs0 + 0.1}] [expr {$y_g - 0.16}] \
-        [expr {$::p_ring1 - $::xs0 - 0.1}] [expr {$y_g + 0.16}]
+    vn::pin T$k metal2 [expr {$xn + 0.1}] [expr {$y_g - 0.16}] [expr {$xn + 0.5}] [expr {$y_g + 0.16}]
 }
 
 set ys_a {}
@@ -357,116 +556,142 @@ foreach k $slice_b {
     vn::placed $xs0 $y0 1 1 [list bit_slice $k]
 }
 
-# TS inverter on the channel: TS arrives on its track, TSB leaves on the
-# line that also reaches the MQP gate
+# TS inverter on the channel: TS arrives on its line, TSB leaves on the
+# line to its riser
 set y_sign [expr {$y_ts - $sw_w - 0.415}]
 vn::placed $xs0 $y_sign 1 1 {inverter 0}
-vn::track $y_tsb [expr {$x_q - 0.19}] [expr {$xs0 + $xi + 1.99}]
-vn::pin TS metal2 [expr {$n_ring + 0.1}] [expr {$y_ts - 0.16}] \
-    [expr {$p_ring1 - 0.1}] [expr {$y_ts + 0.16}]
+vn::track $y_tsb [expr {$x_tsbr - 0.225}] [expr {$xs0 + $xi + 1.99}]
+vn::via2 $x_tsbr $y_tsb
+vn::track $y_ts [expr {$x_tsr - 0.225}] [expr {$xs0 + $xn + 0.595}]
+vn::via2 $x_tsr $y_ts
+vn::pin TS metal2 [expr {$xs0 + $xn + 0.1}] [expr {$y_ts - 0.16}] \
+    [expr {$xs0 + $xn + 0.5}] [expr {$y_ts + 0.16}]
 
-# S, SD and SX buses
-set bus_lo [expr {[lindex $ys_b end] + 0.35}]
-set bus_hi [expr {[lindex $ys_a end] + 0.35}]
-vn::riser $x_s [expr {$bus_lo - 0.17}] [expr {$bus_hi + 0.17}]
-vn::riser $x_sd [expr {$bus_lo - 0.17}] [expr {$bus_hi + 0.17}]
-vn::riser $x_sx [expr {$bus_lo - 0.17}] [expr {$bus_hi + 0.17}]
-vn::via2 $x_s $y_s
-vn::via2 $x_sd $y_sd
-vn::via2 $x_sx $y_sx
-
-# ---------------------------------------------------------------------------
-# Left block: reference, cascode and dump device
-# ---------------------------------------------------------------------------
-# MC below the channel, its N7 columns on the N7 track; MR below MC, the
-# two sharing the XR column line. MQD above the channel, its gate and
-# source on the VSS bus.
-
-set r_wd    [expr {2 * $r_l + 3 * $vn::sd}]
-set r_x0    [expr {$x_lb - $r_wd}]
-set c_x0    [expr {$r_x0 + $r_l - $c_l}]
-set c_top   [expr {-$ch - 0.55}]
-set c_bot   [expr {$c_top - $c_w}]
-set r_top   [expr {$c_bot - 1.42}]
-set r_bot   [expr {$r_top - $r_w}]
-set x_xr    [expr {$r_x0 + $vn::sd + $r_l + $vn::sd / 2}]
-if {$r_bot - 0.8 < -$ring_y} {error "the reference and cascode do not fit below the channel"}
-set y_n7    [row_y B $track(B,N7)]
-
-# cascode
-vn::placed $c_x0 $c_bot 1 1 {
-    set r [vn::row p 0 $c_w $c_l 2]
-    lassign [dict get $r column] c0 c1 c2
-    lassign [dict get $r gate] g0 g1
-    vn::rect poly [expr {$g0 - $c_l / 2}] -0.58 [expr {$g1 + $c_l / 2}] -0.25
-    foreach g [list $g0 $g1] {
-        vn::rect poly [expr {$g - $c_l / 2}] -0.25 [expr {$g + $c_l / 2}] 0
-    }
-    vn::crect pc $g0 -0.415 $vn::cont
-    vn::rect li [expr {$g0 - 0.095}] -0.58 [expr {$g0 + 0.095}] -0.25
-    mcon $g0 -0.415
-    vn::via1 $g0 -0.415
-    vn::pin VBC metal2 [expr {$g0 - 0.16}] -0.575 [expr {$g0 + 0.16}] -0.255
-    foreach c [list $c0 $c2] {vn::column_stub $c $c_w [expr {$y_n7 - $c_bot}]}
-    vn::mcon_strip $c1 0.08 [expr {$c_w - 0.08}]
+# Dump device on the channel between the slices, its source on the SD
+# riser and its gate and drain up to the VSS line
+vn::placed [expr {$xs0 + 0.51}] $y_md 1 1 {
+    vn::row p 0 $q_w $q_l 1
+    vn::gate_head 0.435 $q_l $q_w 1
+    mcon 0.435 [expr {$q_w + 0.415}]
+    vn::mcon_strip 0.18 0.08 [expr {$q_w - 0.08}]
+    vn::mcon_strip 0.69 0.08 [expr {$q_w - 0.08}]
+    vn::rect metal1 0.065 [expr {$q_w + 0.27}] 0.58 [expr {$q_w + 0.56}]
+    vn::rect metal1 0.065 0.02 0.295 [expr {-$y_md + 0.16}]
+    vn::via1 0.18 [expr {-$y_md}]
+    vn::via1 0.69 [expr {$q_w / 2}]
+    via2_tall 0.69 [expr {$q_w / 2}]
 }
 
-# reference mirror
-vn::placed $r_x0 $r_bot 1 1 {
-    set r [vn::row p 0 $r_w $r_l 2]
-    lassign [dict get $r column] c0 c1 c2
-    lassign [dict get $r gate] g0 g1
-    set t [expr {$r_w + 0.25}]
-    vn::rect poly [expr {$g0 - $r_l / 2}] $t [expr {$g1 + $r_l / 2}] [expr {$t + 0.33}]
+# S, SD and SX risers over the slices
+set y0_lo [tcl::mathfunc::min {*}$ys_a {*}$ys_b]
+set y0_hi [tcl::mathfunc::max {*}$ys_a {*}$ys_b]
+vn::riser $x_s [expr {$y0_lo + 0.9 - 0.17}] [expr {$y0_hi + 0.9 + 0.17}]
+vn::riser $x_sd [expr {$y0_lo + $y_dvia - 0.225}] [expr {$y0_hi + $y_dvia + 0.225}]
+vn::riser $x_sx [expr {$y0_lo + $y_dvia - 0.225}] [expr {$y0_hi + $y_dvia + 0.225}]
+vn::via2 $x_sd $y_sd
+
+# ---------------------------------------------------------------------------
+# Reference and cascode
+# ---------------------------------------------------------------------------
+# Under the stacked shunts, side by side on the ring: MR with its sources
+# on the ring, then MC, gates up. XR joins their middle columns and N7 the
+# outer MC columns on metal2 below the tracks; N7 rises on metal3 to its
+# track.
+
+set x_hole  [expr {$row_half - [island_width {VDD dummy VDD}] - $place}]  ;# left edge of the stack
+set r_wd    [expr {2 * $r_l + 3 * $vn::sd}]
+set c_wd    [expr {2 * $c_l + 3 * $vn::sd}]
+set r_x0    [expr {$x_hole + 0.6}]
+set c_x0    [expr {$r_x0 + $r_wd + 0.6}]
+set r_bot   [expr {-$ch - $w_max}]
+set y_xr    [expr {$r_bot + 0.5}]
+set y_mc    [expr {$r_bot + 1.2}]
+set y_n7    [row_y B $track(B,N7)]
+set hi_bot  [expr {-$ch - $s_hi - $w_hi - 0.13}]
+if {$c_x0 + $c_wd > $x_hole + $place - $gap - 0.6 ||
+        $r_bot + max($r_w, $c_w) + 0.9 > $hi_bot} {
+    error "the reference and cascode do not fit under the stacked shunts"
+}
+foreach name [array names track B,*] {
+    foreach y [list $y_xr $y_mc [expr {$r_bot + $r_w + 0.415}] [expr {$r_bot + $c_w + 0.415}]] {
+        if {abs([row_y B $track($name)] - $y) < 0.5} {
+            error "the reference and cascode wiring meets the $name track"
+        }
+    }
+}
+
+# gate strap above a two-gate row of width w and length l, with its
+# contact, via and port on the first gate
+proc strap_up {g0 g1 l w port} {
+    set t [expr {$w + 0.25}]
+    vn::rect poly [expr {$g0 - $l / 2}] $t [expr {$g1 + $l / 2}] [expr {$t + 0.33}]
     foreach g [list $g0 $g1] {
-        vn::rect poly [expr {$g - $r_l / 2}] $r_w [expr {$g + $r_l / 2}] $t
+        vn::rect poly [expr {$g - $l / 2}] $w [expr {$g + $l / 2}] $t
     }
     set yc [expr {$t + 0.165}]
     vn::crect pc $g0 $yc $vn::cont
     vn::rect li [expr {$g0 - 0.095}] $t [expr {$g0 + 0.095}] [expr {$t + 0.33}]
     mcon $g0 $yc
     vn::via1 $g0 $yc
-    vn::pin VBP metal2 [expr {$g0 - 0.16}] [expr {$yc - 0.16}] [expr {$g0 + 0.16}] [expr {$yc + 0.16}]
+    vn::pin $port metal2 [expr {$g0 - 0.16}] [expr {$yc - 0.16}] [expr {$g0 + 0.16}] [expr {$yc + 0.16}]
+}
+
+# reference mirror
+vn::placed $r_x0 $r_bot 1 1 {
+    set r [vn::row p 0 $r_w $r_l 2]
+    lassign [dict get $r column] c0 c1 c2
+    strap_up {*}[dict get $r gate] $r_l $r_w VBP
     vn::mcon_strip $c1 0.08 [expr {$r_w - 0.08}]
-
-    # sources to the ring on local interconnect below the row
-    vn::rect li [expr {$c0 - 0.085}] -0.45 [expr {$c0 + 0.085}] 0
-    vn::rect li [expr {$c2 - 0.085}] -0.45 [expr {$c2 + 0.085}] 0
-    vn::rect li [expr {$c0 - 0.085}] -0.45 [expr {$c2 + 0.085}] -0.28
+    vn::via1 $c1 [expr {$y_xr - $r_bot}]
+    foreach c [list $c0 $c2] {
+        vn::rect li [expr {$c - 0.085}] [expr {-$edge - 0.1}] [expr {$c + 0.085}] 0
+    }
 }
-wire1 $x_xr [expr {$r_top - 0.2}] $x_xr [expr {$c_bot + 0.2}]
 
-# dump device
-set d_x0  [expr {$x_lb - 0.87}]
-set d_bot [expr {$ch + 1.05}]
-vn::placed $d_x0 $d_bot 1 1 {
-    vn::row p 0 $q_w $q_l 1
-    vn::gate_head 0.435 $q_l 0 -1
-    mcon 0.435 -0.415
-    vn::mcon_strip 0.18 0.08 [expr {$q_w - 0.08}]
-    vn::column_stub 0.69 $q_w [expr {$y_sd - $d_bot}]
-    vn::rect metal1 0.065 [expr {-$d_bot}] 0.55 -0.25
-    vn::rect metal1 0.065 -0.3 0.295 0.1
+# cascode
+vn::placed $c_x0 $r_bot 1 1 {
+    set r [vn::row p 0 $c_w $c_l 2]
+    lassign [dict get $r column] c0 c1 c2
+    strap_up {*}[dict get $r gate] $c_l $c_w VBC
+    foreach c [list $c0 $c1 $c2] {
+        vn::mcon_strip $c 0.08 [expr {$c_w - 0.08}]
+    }
+    vn::via1 $c1 [expr {$y_xr - $r_bot}]
+    vn::via1 $c0 [expr {$y_mc - $r_bot}]
+    vn::via1 $c2 [expr {$y_mc - $r_bot}]
+    vn::track [expr {$y_mc - $r_bot}] [expr {$c0 - 0.16}] [expr {$c2 + 0.16}]
+    vn::via2 $c0 [expr {$y_mc - $r_bot}]
+    vn::riser $c0 [expr {$y_mc - $r_bot - 0.17}] [expr {$y_n7 - $r_bot + 0.17}]
+    vn::via2 $c0 [expr {$y_n7 - $r_bot}]
 }
+vn::track $y_xr [expr {$r_x0 + $vn::sd + $r_l + $vn::sd / 2 - 0.16}] \
+    [expr {$c_x0 + $vn::sd + $c_l + $vn::sd / 2 + 0.16}]
+
+# VBP from the reference strap down to the line over the bottom ring and
+# across to the lower keeper riser
+set x_vr    [expr {$r_x0 + $vn::sd + $r_l / 2}]
+set y_vr    [expr {$r_bot + $r_w + 0.415}]
+vn::via2 $x_vr $y_vr
+vn::riser $x_vr [expr {-$y_vb - 0.17}] [expr {$y_vr + 0.17}]
+vn::via2 $x_vr [expr {-$y_vb}]
+vn::via2 $x_vbp [expr {-$y_vb}]
+vn::track [expr {-$y_vb}] [expr {$x_vr - 0.225}] [expr {$x_vbp + 0.225}]
 
 # ---------------------------------------------------------------------------
 # Tracks and risers
 # ---------------------------------------------------------------------------
+# D and SD tracks start at their first column; the N tracks span the array.
 
 foreach row {A B} {
     foreach name [array names track $row,*] {
         set net [lindex [split $name ,] 1]
-        set x1 [expr {-$x_span}]
-        set x2 $x_span
+        set y [row_y $row $track($name)]
         switch -glob $net {
-            D*  {set x2 [expr {$xs0 + 0.85}]}
-            S   {set x2 [expr {$x_s + 0.23}]}
-            SX  {set x2 [expr {$x_sx + 0.23}]}
-            SD  {set x2 [expr {$x_sd + 0.23}]; set x1 [expr {$d_x0 + 0.53}]}
-            TS  {set x2 [expr {$xs0 + $xn + 0.595}]}
-            N7  {if {$row eq "B"} {set x1 [expr {$c_x0 + 0.02}]}}
+            D*      {vn::track $y [expr {$reach($name) - 0.16}] [expr {$xs0 + 0.85}]}
+            SD      {vn::track $y [expr {$reach($name) - 0.16}] [expr {$x_sd + 0.23}]}
+            TS      {}
+            default {vn::track $y [expr {-$x_span}] $x_span}
         }
-        vn::track [row_y $row $track($name)] $x1 $x2
     }
 }
 
@@ -482,47 +707,38 @@ for {set k 0} {$k < 8} {incr k} {
 # ---------------------------------------------------------------------------
 # VSS bus, rings and ports
 # ---------------------------------------------------------------------------
-# The bus runs on metal1 over the gate heads and on metal2 past the sign
-# switches at both ends, to MQD on the left and across the N+ ring to the
-# P+ ring on the right. Under it an N+ tap stripe, joined to the ring's
-# left side, holds every PMOS diffusion within the 15 um of LU.3; it stops
-# short of the TS inverter.
+# The bus runs on metal1 over the gate heads and on metal2 from the right
+# end of the array across the N+ ring to the P+ ring. Under it an N+ tap
+# stripe, joined to the ring's left side, holds every PMOS diffusion of
+# the array within the 15 um of LU.3.
 
-set vss_l [expr {$d_x0 - 0.5}]
 set vss_h [expr {$ch - 0.415 + 0.145}]
 vn::rect metal1 [expr {-$row_half + 0.2}] [expr {-$vss_h}] [expr {$row_half - 0.2}] $vss_h
-vn::rect metal1 $vss_l [expr {-$vss_h}] [expr {$x_lb + 0.3}] $vss_h
 vn::via1 [expr {$row_half - 0.4}] 0
-vn::via1 [expr {-$row_half + 0.4}] 0
-vn::via1 [expr {$x_lb + 0.1}] 0
 vn::track 0 [expr {$row_half - 0.56}] [expr {$p_ring1 + 0.33}]
-vn::track 0 [expr {$x_lb - 0.06}] [expr {-$row_half + 0.56}]
 vn::via1 [expr {$p_ring1 + 0.17}] 0
 
 # The P+ implant reaches 0.125 um past its ring, the well 0.18 um past the
-# N+ ring; the cell's box is set even about x = 0 from those edges.
+# N+ ring.
 set ring_top [expr {$ring_y + $vn::ring_w}]
-set cell_x   [expr {$p_ring2 + 0.125}]
+set cell_l   [expr {$n_left - 0.18}]
+set cell_r   [expr {$p_ring2 + 0.125}]
 set cell_y   [expr {$ring_top + 0.18}]
-set n_left   [expr {-$cell_x + 0.18}]
 vn::ring n $n_left [expr {-$ring_top}] $n_ring $ring_top
-vn::rect nwell [expr {-$cell_x}] [expr {-$cell_y}] [expr {$n_ring + 0.18}] $cell_y
+vn::rect nwell $cell_l [expr {-$cell_y}] [expr {$n_ring + 0.18}] $cell_y
 vn::ring p $p_ring1 [expr {-$cell_y + 0.125}] $p_ring2 [expr {$cell_y - 0.125}]
 
-set tap_r [expr {$x_q + 1.38}]
+set tap_r $row_half
 vn::rect nsubdiff $n_left -0.17 $tap_r 0.17
 vn::rect li $n_left -0.17 $tap_r 0.17
 vn::rect nsubdiffc [expr {$n_left + $vn::ring_w + 0.12}] -0.085 [expr {$tap_r - 0.12}] 0.085
 
-# MR sources reach the ring's left side
-vn::rect li [expr {$n_left + 0.1}] [expr {$r_bot - 0.45}] [expr {$r_x0 + 0.1}] [expr {$r_bot - 0.28}]
-
 vn::pin VDD metal1 $n_left -10.0 [expr {$n_left + $vn::ring_w}] -9.6
-vn::pin VSS metal1 [expr {$vss_l + 0.1}] -0.3 [expr {$vss_l + 0.5}] 0.3
-vn::pin OUTP metal2 [expr {$x_q + 0.53}] [expr {$y_out - 0.16}] [expr {$x_q + 0.85}] [expr {$y_out + 0.16}]
-vn::pin OUTM metal2 [expr {-$x_q - 0.85}] [expr {$y_out - 0.16}] [expr {-$x_q - 0.53}] [expr {$y_out + 0.16}]
+vn::pin VSS metal1 [expr {-$row_half + 0.2}] -0.2 [expr {-$row_half + 0.6}] 0.2
+vn::pin OUTP metal2 [expr {$x_k + 0.53}] [expr {$y_o - 0.16}] [expr {$x_kx + 0.85}] [expr {$y_o + 0.16}]
+vn::pin OUTM metal2 [expr {$x_k + 0.53}] [expr {-$y_o - 0.16}] [expr {$x_kx + 0.85}] [expr {-$y_o + 0.16}]
 
-puts [format "layout vn_trim: box %.3f x %.3f um, %.0f um2" [expr {2 * $cell_x}] [expr {2 * $cell_y}] \
-    [expr {4 * $cell_x * $cell_y}]]
+puts [format "layout vn_trim: box %.3f x %.3f um, %.0f um2" [expr {$cell_r - $cell_l}] [expr {2 * $cell_y}] \
+    [expr {2 * ($cell_r - $cell_l) * $cell_y}]]
 
 vn::finish vn_trim $build

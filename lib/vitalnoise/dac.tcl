@@ -935,8 +935,8 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
     set lines [list ".. trim_dac.rst: [generator $kit]; do not edit" ""]
 
     # transfer
-    lappend lines "3.1 Transfer" "~~~~~~~~~~~~" "" \
-        "Table 3 gives the transfer of vn_trim from benches/trim_dac.sp, which holds the latch in\
+    lappend lines "3.2 Transfer" "~~~~~~~~~~~~" "" \
+        "Table 4 gives the transfer of vn_trim from benches/trim_dac.sp, which holds the latch in\
         reset and reads the current into each output at every code of both signs. The figures are\
         end-point figures of each sign and are given for TS = 1 / TS = 0. The step from\
         code -0 to +0 is that of I(OUTP) - I(OUTM) when TS changes at code 0, in the LSB of\
@@ -973,12 +973,12 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
         }
         lappend rows $row
     }
-    lappend lines {*}[vitalnoise::size::rst_table "Table 3. Transfer of vn_trim, TS = 1 / TS = 0" \
+    lappend lines {*}[vitalnoise::size::rst_table "Table 4. Transfer of vn_trim, TS = 1 / TS = 0" \
         [concat Figure $corners] $rows]
 
     # mismatch
-    lappend lines "" "3.2 Mismatch" "~~~~~~~~~~~~" "" \
-        "Table 4 gives the step error at the MSB transition, (I(128) - I(127)) / LSB - 1, over\
+    lappend lines "" "3.3 Mismatch" "~~~~~~~~~~~~" "" \
+        "Table 5 gives the step error at the MSB transition, (I(128) - I(127)) / LSB - 1, over\
         [llength $seeds] mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) of\
         benches/trim_dac_bits.sp at TS = 1. The sample sigma is held within\
         [format %.0f [expr {100 * $msb_band}]] % of the sizer's rms of\
@@ -995,13 +995,13 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
             [format "%.2f / %.2f" [dict get $m gap_mean] [dict get $m gap_largest]] \
             [format %.2f [expr {100 * [dict get $m full_scale_sigma]}]] [dict get $m run]]
     }
-    lappend lines {*}[vitalnoise::size::rst_table "Table 4. MSB step error and gaps over the mismatch samples" \
+    lappend lines {*}[vitalnoise::size::rst_table "Table 5. MSB step error and gaps over the mismatch samples" \
         [list Corner "nominal (LSB)" "mean (LSB)" "sigma (LSB)" "rms (LSB)" \
             "sigma / sizer" "sigma within band" "largest gap, mean / largest (LSB)" \
             "full scale sigma (%)" run] $rows]
 
-    lappend lines "" "Table 5 gives each bit's current alone over code 0: the nominal run of\
-        Table 3 at TS = 1, and the mean and relative sigma of the samples of Table 4."
+    lappend lines "" "Table 6 gives each bit's current alone over code 0: the nominal run of\
+        Table 4 at TS = 1, and the mean and relative sigma of the samples of Table 5."
     set rows {}
     for {set k 0} {$k < [dict get $trim trim_nbits]} {incr k} {
         set row [list $k]
@@ -1019,9 +1019,9 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
     foreach corner [dict keys $mismatch] {
         lappend header "$corner nominal (nA)" "$corner mean (nA)" "$corner sigma (%)"
     }
-    lappend lines {*}[vitalnoise::size::rst_table "Table 5. Bit currents" $header $rows]
+    lappend lines {*}[vitalnoise::size::rst_table "Table 6. Bit currents" $header $rows]
 
-    lappend lines "" "Table 6 gives each sample: its MSB step error, its largest gap and the\
+    lappend lines "" "Table 7 gives each sample: its MSB step error, its largest gap and the\
         code where that gap lies, its full scale against the nominal run and the share of its\
         loop draws that miss after tracking (Sec. 3.3)."
     set rows {}
@@ -1047,16 +1047,16 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
             "$corner full scale (%)"
         if {[dict exists $loop $corner]} {lappend header "$corner misses (%)"}
     }
-    lappend lines {*}[vitalnoise::size::rst_table "Table 6. Mismatch samples" $header $rows]
+    lappend lines {*}[vitalnoise::size::rst_table "Table 7. Mismatch samples" $header $rows]
 
     # loop
     set any [dict get $loop [lindex $loop_corners 0]]
-    lappend lines "" "3.3 Loop with the measured DAC" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "" \
-        "Table 7 gives the miss rate of the loop (rtl/trim_loop.v through rtl::miss_shares)\
+    lappend lines "" "3.4 Loop with the measured DAC" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "" \
+        "Table 8 gives the miss rate of the loop (rtl/trim_loop.v through rtl::miss_shares)\
         when its bit voltages are each sample's bit currents over gm_pair of the corner and the\
         noise is the corner's predicted sigma_n. The offsets are\
         [dict get $any rtl draws] draws spread uniformly over the corner's range (seed\
-        $vitalnoise::dac::offset_seed), dealt alike to the samples of Table 4, with\
+        $vitalnoise::dac::offset_seed), dealt alike to the samples of Table 5, with\
         [dict get $vitalnoise::trim::defaults tracking] tracking windows. A miss is a residual\
         over $ratio_max sigma_n. The window model of lib/vitalnoise/trim.tcl runs the same\
         offsets and samples $model_passes times as a second path, and the RTL shares must lie\
@@ -1079,7 +1079,7 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
             [expr {[dict get $l agree] ? "yes" : "no"}] \
             [expr {[dict get $l met] ? "met" : "missed"}] [dict get $l run]]
     }
-    lappend lines {*}[vitalnoise::size::rst_table "Table 7. Miss rate of the loop with the measured DAC" \
+    lappend lines {*}[vitalnoise::size::rst_table "Table 8. Miss rate of the loop with the measured DAC" \
         [list Corner Draws "LSB / sigma_n" "offsets within +- (mV)" \
             "after acquisition, RTL / model (%)" "after tracking, RTL / model (%)" \
             "largest residual, acquisition / tracking (sigma_n)" \

@@ -8,24 +8,28 @@ on SG13G2.
 
 ## 1 Status
 
-The tool `bin/vitalnoise` builds device tables of both kits, sizes the SKY130 latch and bias from
-them, checks the emitted netlists in ngspice at every corner, and gives sigma_n from .noise with the
-transient noise sources that stand in for device noise. Two SKY130 cells are drawn and pass DRC, LVS
-and extraction in the sign-off run. The trim loop is written in Verilog (rtl/) with Icarus tests.
+The tool `bin/vitalnoise` builds device tables of both kits, sizes the SKY130 latch, bias and trim
+DAC from them, checks the emitted netlists in ngspice at every corner, gives sigma_n from .noise with
+the transient noise sources that stand in for device noise, and measures the trim DAC's transfer,
+mismatch and loop misses. Three SKY130 cells are drawn and pass DRC, LVS and extraction in the
+sign-off run. The trim loop is written in Verilog (rtl/) with Icarus tests.
 
 | Cell | Devices | Pins |
 |---|---|---|
 | vn_latch | input pair MP8, MP9; cross-coupled loads MN4, MN5; reset switch MN6 | VSS, TAIL, INP, INM, CLK, OUTP, OUTM, NW |
 | vn_bias | cascoded reference mirror 1:1:4 (MP1 to MP6), level shift MN7, MN8; input-node device MN3 | VDD, VSS, IREF, VIN, TAIL, VBP, VBC |
+| vn_trim | sign-magnitude M-2M current DAC of 8 bits, its switches, keepers and inverters | VDD, VSS, VBP, VBC, T7 to T0, TS, OUTP, OUTM |
 
-The sizing is given in doc/sky130/sizing.rst, the noise in doc/sky130/noise.rst, the device tables in
+The sizing is given in doc/sky130/sizing.rst, the noise in doc/sky130/noise.rst, the trim DAC and
+its loop in doc/sky130/trim.rst, the device tables in
 doc/KIT/tables.rst, the findings of the design review and their tests in doc/design_review.rst, and
 the cost of a CI run in doc/ci_budget.rst. Every open item is a row of signoff/pending.
 
 ## 2 Quick start
 
     make          # tables of both kits, sizing, layouts and the check of the netlists
-    make test     # the check, own tests, then signoff run on signoff/source_sky130.toml
+    make test     # the check, the DAC figures, own tests, then signoff run on signoff/source_sky130.toml
+    make dac      # transfer, mismatch and loop misses of vn_trim into build/sky130/dac/
     make docs     # figures and generated tables of doc/ (needs matplotlib for /usr/bin/python3)
     make cells    # copies the sizer's netlists over cells/sky130/ after a change of sizes
 
@@ -35,6 +39,7 @@ the cost of a CI run in doc/ci_budget.rst. Every open item is a row of signoff/p
 | `bin/vitalnoise size sky130` | sizes, netlists and sizing tables into build/sky130/ |
 | `bin/vitalnoise check sky130` | the netlists of cells/sky130/ against the sizer's predictions |
 | `bin/vitalnoise noise sky130` | sigma_n from .noise and the transient sources of every corner |
+| `bin/vitalnoise dac sky130` | transfer of vn_trim at every corner, 16 mismatch samples and the loop on their bit currents |
 | `bin/vitalnoise lookup KIT CORNER DEVICE L GM_ID VDS VSB` | one table point by gm/ID |
 | `bin/vitalnoise benchmark sky130` | the table build against one ngspice start a length |
 
