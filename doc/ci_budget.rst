@@ -7,9 +7,10 @@ CI budget
 CI runs ``bash .ci/run``, which calls ``make test``: the device tables of both kits, the sizing of
 the SKY130 cells, their layouts, ``vitalnoise check sky130``, the extraction of both cells by
 ``signoff extract``, the own tests (``tclsh tests/all.tcl``) and
-``signoff run signoff/source_sky130.toml``. The sign-off run holds drc, lvs and pex of vn_latch and
-vn_bias, the decision bench at six corners on the extracted cells, and the faults reset_open,
-search_short and swapped_tables.
+``signoff run signoff/source_sky130.toml``. The sign-off run holds drc, lvs and pex of vn_latch,
+vn_bias and vn_trim, the decision bench at six corners on the extracted cells, and the faults
+reset_open, search_short and swapped_tables. ``make test`` also runs ``vitalnoise dac sky130``
+(Sec. 5).
 
 Table 1 gives the wall time of each measurement, from a clean clone with an empty environment
 (``env -i`` with PATH, PDK_ROOT and PYTHON_EXE only) on the 8-core machine of the project. The 2-core
@@ -161,10 +162,49 @@ doc/sky130/noise.rst at tt and the model load included.
      - 0.072
 
 The target is 45 ms a decision on the extracted netlist, which the bits bench needs for 90 s a
-corner. It is not met, and signoff/pending lists it with the best cost reached. The trim DAC is not
-drawn yet, so its devices add nothing to these figures; the sizer's M-2M ladder has about 24 devices.
+corner. It is not met, and signoff/pending lists it with the best cost reached. The figures of
+Table 5 hold the latch and bias only; Sec. 5 gives what vn_trim adds.
 
 ``vitalnoise size sky130`` takes about 65 s and ``vitalnoise check sky130`` about 11 s. The own tests
 of the sizer, the check, the trim sizing, the noise and the sources (tests/size.test, check.test,
 trim.test, noise.test and sources.test) take about 4 minutes together, of which the static checks and
 the P1 slope of tests/sources.test take 2.
+
+5 Trim DAC
+----------
+
+vn_trim has 76 devices in its schematic and 80 in its extracted netlist, which keeps the four
+dummies at the row ends: 23 ladder units, the reference copy and its cascode (4), 16 bit switches,
+8 devices on the bus SX, 5 sign and dump devices, 2 keepers and 9 inverters (18). The bits and trim
+benches simulate all of them. Table 6 gives the cost of a noisy decision with and without the cell,
+from ``tclsh doc/sky130/trim_cost.tcl extracted`` and ``schematic`` (200 decisions at tt with the
+windowed source, code 0 with TS low, one ngspice thread, model load included, 8-core machine,
+2026-12-23; the schematic run is of 2026-12-22, before the keepers).
+
+.. list-table:: Table 6. Cost of a noisy decision at tt with vn_trim
+   :header-rows: 1
+
+   * - Netlists
+     - Latch and bias (s)
+     - With vn_trim (s)
+     - Added
+   * - extracted
+     - 0.0743
+     - 0.2133
+     - 0.139 s (187 %)
+   * - schematic (74 devices in vn_trim)
+     - 0.0638
+     - 0.1569
+     - 0.093 s (146 %)
+
+The cost follows the device count: ngspice's time points were the same with and without the cell
+(42,739 and 42,301 accepted on the schematic) while the matrix load time rose from 8.7 s to 22.6 s.
+With vn_trim the best cost of a noisy decision is about five times the 45 ms target, and the bits
+bench at 2000 decisions a corner would take about 430 s a corner. The inverters and the SX devices
+are the ones that a later revision can trade: the inverters could move to the digital side if the
+pins carried both polarities, and the eight SX devices could be one device of the same junction
+area.
+
+``bin/vitalnoise dac sky130`` took 4 min 54 s on the 8-core machine with three jobs at a time (the
+transfer at six corners 158 s, the 16 mismatch samples at two corners 24 s, the loop runs 112 s,
+2026-12-23); it now runs up to six jobs at a time where the cores allow.

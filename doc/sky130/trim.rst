@@ -135,7 +135,41 @@ memory gives a lag-1 autocorrelation of about 0.4 times the shift over sigma_n, 
 within 50 uV like the static offset. The keepers recharge the buses within the reset phase, and the
 narrow switches (0.42 um and 1 um) keep the buses small. On a copy of that extracted netlist with
 ideal 0.2 uA keepers and the narrow switches the shift was 46 uV at code zero and 98 uV at code 16;
-with 0.4 uA at code 16 it was 21 uV (scratch runs of 2026-12-22, not kept).
+with 0.4 uA at code 16 it was 21 uV (probe runs of 2026-12-22, not kept).
+
+Table 3a gives the shift of the drawn cell with the 12 um keepers (tests/offset.test, offset-4, on
+the extracted netlists, run on 2026-12-23).
+
+.. list-table:: Table 3a. Memory of the previous decision, extracted latch, bias and trim
+   :header-rows: 1
+
+   * - Code
+     - tt (uV)
+     - ss_lv_cold (uV)
+   * - 0, TS low
+     - 0.0
+     - 0.0
+   * - 16, TS high
+     - 19.5
+     - 77.5
+
+The case at code 16 and ss_lv_cold misses the 50 uV and is listed in signoff/pending. It is a
+property of the circuit, not of the wiring: the schematic gives 75.1 uV, and the extracted cell with
+every wiring capacitor removed 75.7 uV. A larger keeper current makes it worse at ss_lv_cold
+(61.6 uV with keepers of 6.4 um, 101 uV with 20 um) while it makes tt better, so no keeper size
+meets both corners. When the selected output rises during a decision, the bus S and the drain of
+each fed bit follow it up and the fed shunts leave saturation; the likely cause is the ladder's
+large node capacitance settling after that, which is not separated yet. The lag-1 autocorrelation
+that 77.5 uV gives at P1 near one half is about 0.055, over the 0.05 of the stretch row.
+
+The layout (layout/sky130/vn_trim.tcl) places the ladder units in two rows of 16 um height, each
+row the other turned by 180 degrees about the array centre, so that the two units of every series
+pair are point-symmetric and the MSB's units sit at the centre. A dummy gate of 2 um ends each row.
+The PMOS sit in one n-well inside an N+ ring with a tap stripe along the channel between the rows,
+the inverters' NMOS inside a P+ ring. The sign switches of OUTP and OUTM, with their SX twins and
+the keepers, are mirror images about the cell's horizontal axis, and the extracted wiring of OUTP
+and OUTM is 1.36 fF each. The cell is 116.885 um by 37.570 um (4391 um2) and passes drc, lvs and
+pex in ``signoff run signoff/source_sky130.toml``.
 
 The transfer, mismatch and loop figures of Sec. 3.2 to 3.4 are written by ``bin/vitalnoise dac
 sky130`` (lib/vitalnoise/dac.tcl) into build/sky130/dac/trim_dac.rst and copied here by ``make

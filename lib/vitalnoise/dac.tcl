@@ -1023,7 +1023,7 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
 
     lappend lines "" "Table 7 gives each sample: its MSB step error, its largest gap and the\
         code where that gap lies, its full scale against the nominal run and the share of its\
-        loop draws that miss after tracking (Sec. 3.3)."
+        loop draws that miss after tracking (Sec. 3.4)."
     set rows {}
     set i 0
     foreach seed $seeds {
