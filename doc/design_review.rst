@@ -38,8 +38,8 @@ binding row or that CI could not pass.
      - With a step of 0.8 sigma_n, 51.5 % of samples end within 0.4 sigma_n.
      - high
      - A half-step cell opposes the trim during the search and is turned off when the code is held.
-     - The unit test of the search and the trimmed_yield row do not exist yet (vn_trim and
-       rtl/trim_search.v are pending).
+     - The search is unit-tested (tests/rtl.test, with the sizer's LSB of 0.2 sigma_n); the
+       trimmed_yield row waits for the trim bench (signoff/pending).
    * - R3
      - The CI budget was miscounted and did not close.
      - The trim row left out the cost of extraction, and the yield fault repeats 80 trim runs on a third
@@ -239,6 +239,7 @@ lists them with the tests that cover each.
        keeps misses under 1 %, and the largest gap is reported.
      - The trim sizing of lib/vitalnoise/trim.tcl runs the loop model with sampled M-2M ladders
        (doc/sky130/sizing.rst, Sec. 4 and Table S5, exist); tests/trim.test and tests/rtl.test
-       rtl-7.* (a DAC with a gap) exist. The run with each sample's measured bit currents needs
-       vn_trim and the trim bench (signoff/pending).
+       rtl-7.* (a DAC with a gap) exist. ``bin/vitalnoise dac sky130`` runs the product loop on
+       the measured bit currents of 16 mismatch samples of vn_trim (doc/sky130/trim.rst, Sec. 3.4);
+       the trim bench, which does this for every yield sample, is pending.
 
