@@ -157,7 +157,8 @@ The case at code 16 and ss_lv_cold misses the 50 uV and is listed in signoff/pen
 property of the circuit, not of the wiring: the schematic gives 75.1 uV, and the extracted cell with
 every wiring capacitor removed 75.7 uV. A larger keeper current makes it worse at ss_lv_cold
 (61.6 uV with keepers of 6.4 um, 101 uV with 20 um) while it makes tt better, so no keeper size
-meets both corners. When the selected output rises during a decision, the bus S and the drain of
+meets both corners. These four figures are probe runs of 2026-12-23 on edited copies of the
+netlists with the same bench, which were not kept. When the selected output rises during a decision, the bus S and the drain of
 each fed bit follow it up and the fed shunts leave saturation; the likely cause is the ladder's
 large node capacitance settling after that, which is not separated yet. The lag-1 autocorrelation
 that 77.5 uV gives at P1 near one half is about 0.055, over the 0.05 of the stretch row.
