@@ -700,16 +700,17 @@ proc vitalnoise::size::bias_netlist {kit sizes} {
 # path (the long units' current still moves with their drain voltage).
 # SX copies the capacitance of S with switches that are always off, and
 # the output that S does not feed is joined to SX, so both outputs are
-# loaded alike whatever TS is. Their far side is at VSS, well below SX,
-# because from VDD they leaked 0.7 nA into that output at tt.
+# loaded alike whatever TS is. Without SX the bus alone offset the latch
+# by +-0.23 mV at tt with the code at zero; with it, by +-0.02 mV. The
+# far side of SX's switches is at VSS, well below SX, because from VDD
+# they leaked 0.7 nA into that output at tt.
 #
 # A bus follows its output down when the latch decides low and must be
 # recharged before the next release; with only the code's current it was
 # not, and the extracted cell held the previous bit as a hysteresis of
 # 2.2 mV at code 0 and 2.9 mV at code 16 (tt). Each bus therefore carries
 # a keeper current from the mirror (MKS, MKX, about 0.4 uA each, one into
-# either output), and the switches are narrow to keep the buses small. Without SX the bus alone offset the latch
-# by +-0.23 mV at tt with the code at zero; with it, by +-0.02 mV.
+# either output), and the switches are narrow to keep the buses small.
 proc vitalnoise::size::trim_netlist {kit sizes trim} {
     set ns [vitalnoise::load_kit $kit]
     set p [dict get [set ${ns}::devices] pmos model]
