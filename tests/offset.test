@@ -107,17 +107,18 @@ foreach corner {tt ss_lv_cold} {
     }
 }
 
-# The schematic trim without the matching bus SX, which joins the output
-# that S does not feed; its bus S alone offsets the latch by about 0.23 mV
+# The schematic trim without the matching bus SX and its keeper, so that S
+# and its keeper load one output alone; the latch is then offset beyond
+# the bisection's 5 mV
 test offset-3.4 {a trim without the bus SX fails at tt} -body {
     file mkdir $work
     set lines {}
     foreach line [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n] {
-        if {[regexp {^XMX} $line]} continue
+        if {[regexp {^XM(X|KX)} $line]} continue
         lappend lines $line
     }
-    if {[llength $lines] != [llength [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n]] - 10} {
-        error "the trim netlist does not hold the ten devices of SX"
+    if {[llength $lines] != [llength [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n]] - 11} {
+        error "the trim netlist does not hold the eleven devices of SX and its keeper"
     }
     set trim [file join $work vn_trim_no_sx.spice]
     vitalnoise::write_file $trim [join $lines \n]

@@ -123,8 +123,10 @@ warmer corner leaves there.
 
 Without SX the bus S alone, joined to one output, offset the latch by +0.226 mV (TS low) and
 -0.231 mV (TS high) at tt with the code at zero, a step of 0.46 mV (about 3 LSB) where the sign
-changes (tests/offset.test, offset-3.4, on the schematic). The cell with SX is held within 50 uV at
-code zero in either sign on the extracted netlist (offset-3).
+changes (a probe run of 2026-12-22 on the schematic before the keepers were added). With the
+keepers, a cell without SX and its keeper offsets the latch beyond 5 mV (tests/offset.test,
+offset-3.4, on the schematic). The cell with SX is held within 50 uV at code zero in either sign
+on the extracted netlist (offset-3).
 
 A bus follows its output down when the latch decides low, and the next release finds it still
 recharging from that output. On the first extracted cell, without keepers and with switches of
