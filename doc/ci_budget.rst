@@ -38,6 +38,15 @@ first two rows are of commit b88207f, before the tool existed.
    * - the faults of the sign-off run
      - 71
      - 69
+   * - ``bash .ci/run`` in all, commit bea4780 (8 cores) and 97a219f (2 cores), with vn_trim
+     - 1069
+     - 1570
+   * - ``make test`` of that run
+     - 1069
+     - 1569
+   * - the faults of the sign-off run of that run
+     - 81
+     - 80
 
 The own tests take most of the CI time, and they run one after the other, so two cores are not much
 slower than eight. The tables run six corners side by side and gain from more cores. Every ngspice
