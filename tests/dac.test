@@ -243,8 +243,31 @@ test dac-4.13 {a run that wrote no output file fails} -body {
 # Sizes file
 # ---------------------------------------------------------------------------
 
+# The good case, and variants of it written into the work folder: each
+# drops or garbles the lines that match its pattern
 proc sizes_case {name} {
-    vitalnoise::dac::read_sizes sky130 [file join $::cases sizes_$name.tcl] {tt ss_lv_cold}
+    set good [file join $::cases sizes_good.tcl]
+    set variants {
+        missing_key     {{^\s*trim_dnl_msb_rms\s} drop}
+        not_a_number    {{^(\s*ss_lv_cold\.gm_pair\s+\S+)$} {\1S}}
+        no_range_corner {{^\s*sf_lv_cold\.} drop}
+    }
+    if {$name eq "good" || ![dict exists $variants $name]} {
+        set path [file join $::cases sizes_$name.tcl]
+    } else {
+        lassign [dict get $variants $name] pattern change
+        set lines {}
+        foreach line [split [vitalnoise::read_file $good] \n] {
+            if {[regexp $pattern $line]} {
+                if {$change eq "drop"} continue
+                regsub $pattern $line $change line
+            }
+            lappend lines $line
+        }
+        set path [file join $::work sizes_$name.tcl]
+        vitalnoise::write_file $path [join $lines \n]
+    }
+    vitalnoise::dac::read_sizes sky130 $path {tt ss_lv_cold}
 }
 
 test dac-5.1 {the good sizes give the trim and the corners with the range corner} -body {
@@ -406,7 +429,7 @@ test dac-9.3 {the bits bench at tt runs, its bits add and a seed repeats} -body 
     set queue {}
     foreach {name seed} {nominal "" first 1 again 1} {
         set dir [file join $work bench $name]
-        vitalnoise::dac::prepare $dir [vitalnoise::dac::compose sky130 tt $deck $netlists $seed] \
+        vitalnoise::dac::prepare $dir [vitalnoise::compose_deck sky130 tt $deck $netlists {} $seed] \
             trim_dac_bits.txt
         lappend queue $name [list spice sky130 $dir]
     }

@@ -7,16 +7,10 @@
 
 proc pending_rows {} {
     global pending_root
-    set path [file join $pending_root signoff pending]
-    set fd [open $path r]
-    set rows {}
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^\s*([^#\s]\S*)} $line -> key]} {lappend rows $key}
-    }
-    close $fd
-    return $rows
+    vitalnoise::pending_rows $pending_root
 }
 set pending_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $pending_root lib vitalnoise ngspice.tcl]
 
 proc listed_miss {key met detail} {
     set listed [expr {$key in [pending_rows]}]

@@ -394,28 +394,6 @@ proc vitalnoise::dac::read_sizes {kit file corners} {
     dict create trim $trim corners $figures
 }
 
-# A plain deck at one corner as vitalnoise::run_deck writes it, with one
-# mismatch sample when SEED is given
-proc vitalnoise::dac::compose {kit corner_name deck netlists seed} {
-    set corner [vitalnoise::corner $kit $corner_name]
-    if {![file readable $deck]} {error "deck $deck is missing"}
-    foreach netlist $netlists {
-        if {![file readable $netlist]} {error "netlist $netlist is missing"}
-    }
-    set sample [expr {$seed eq "" ? "" : " seed $seed"}]
-    set lines [list "* $corner_name$sample: [file tail $deck]"]
-    lappend lines {*}[vitalnoise::header $kit $corner $seed]
-    foreach netlist $netlists {
-        lappend lines ".include [file normalize $netlist]"
-    }
-    foreach line [lrange [split [vitalnoise::read_file $deck] \n] 1 end] {
-        if {[string match -nocase ".end" [string trim $line]]} continue
-        lappend lines $line
-    }
-    lappend lines ".param vdd=[dict get $corner vdd]" .end
-    join $lines \n
-}
-
 # ---------------------------------------------------------------------------
 # Jobs
 # ---------------------------------------------------------------------------
@@ -557,7 +535,7 @@ proc vitalnoise::dac::transfer_part {kit corners inputs out} {
     set queue {}
     foreach corner $corners {
         set dir [file join $out $corner transfer]
-        prepare $dir [compose $kit $corner $deck [netlists $out] ""] trim_dac.txt
+        prepare $dir [vitalnoise::compose_deck $kit $corner $deck [netlists $out]] trim_dac.txt
         lappend queue $corner [list spice $kit $dir]
     }
     run_jobs $queue $jobs
@@ -595,7 +573,7 @@ proc vitalnoise::dac::mismatch_part {kit corners inputs out} {
     foreach corner $corners {
         foreach seed $seeds {
             set dir [file join $out $corner mismatch seed$seed]
-            prepare $dir [compose $kit $corner $deck [netlists $out] $seed] trim_dac_bits.txt
+            prepare $dir [vitalnoise::compose_deck $kit $corner $deck [netlists $out] {} $seed] trim_dac_bits.txt
             lappend queue $corner/$seed [list spice $kit $dir]
         }
     }
@@ -789,17 +767,6 @@ proc vitalnoise::dac::verdicts {inputs transfer mismatch loop range_corner} {
             [dict get $figures model miss]]]
     }
     return $result
-}
-
-# Rows of signoff/pending by key
-proc vitalnoise::dac::pending_rows {} {
-    set path [file join $vitalnoise::root signoff pending]
-    if {![file readable $path]} {error "dac: $path is missing"}
-    set rows {}
-    foreach line [split [vitalnoise::read_file $path] \n] {
-        if {[regexp {^\s*([^#\s]\S*)} $line -> key]} {lappend rows $key}
-    }
-    return $rows
 }
 
 # Misses that signoff/pending does not list, and listed rows that are met;
@@ -1148,7 +1115,7 @@ proc vitalnoise::dac::main {kit} {
     puts [summary $kit $transfer $mismatch $loop]
     puts "dac $kit: wrote [relative $out]/results.tcl and trim_dac.rst"
 
-    set problems [judge [verdicts $inputs $transfer $mismatch $loop $range_corner] [pending_rows]]
+    set problems [judge [verdicts $inputs $transfer $mismatch $loop $range_corner] [vitalnoise::pending_rows]]
     if {[llength $problems]} {
         error "dac $kit: [llength $problems] figures outside their limits or wrongly listed:\n \
             [join $problems "\n  "]"

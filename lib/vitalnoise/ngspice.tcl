@@ -73,15 +73,21 @@ proc vitalnoise::corner {kit name} {
 # then the parameters, which override the deck's own defaults. Returns a
 # dict of every "name = number" line printed.
 proc vitalnoise::run_deck {kit corner_name deck netlists dir {params {}}} {
+    file mkdir $dir
+    write_file [file join $dir run.sp] [compose_deck $kit $corner_name $deck $netlists $params]
+    return [run_ngspice $kit $dir]
+}
+
+# The text of such a run; with a seed, one mismatch sample
+proc vitalnoise::compose_deck {kit corner_name deck netlists {params {}} {seed ""}} {
     set corner [corner $kit $corner_name]
     if {![file readable $deck]} {error "deck $deck is missing"}
     foreach netlist $netlists {
         if {![file readable $netlist]} {error "netlist $netlist is missing"}
     }
-    file mkdir $dir
-
-    set lines [list "* $corner_name: [file tail $deck]"]
-    lappend lines {*}[header $kit $corner]
+    set sample [expr {$seed eq "" ? "" : " seed $seed"}]
+    set lines [list "* $corner_name$sample: [file tail $deck]"]
+    lappend lines {*}[header $kit $corner $seed]
     foreach netlist $netlists {
         lappend lines ".include [file normalize $netlist]"
     }
@@ -95,9 +101,7 @@ proc vitalnoise::run_deck {kit corner_name deck netlists dir {params {}}} {
         lappend lines ".param $name=$value"
     }
     lappend lines ".end"
-
-    write_file [file join $dir run.sp] [join $lines \n]
-    return [run_ngspice $kit $dir]
+    join $lines \n
 }
 
 # Models and temperature of one corner; with a seed, one mismatch sample
@@ -165,6 +169,19 @@ proc vitalnoise::run_ngspice {kit dir} {
         }
     }
     return $figures
+}
+
+# Keys of the rows of signoff/pending under FOLDER, the project's root by
+# default
+proc vitalnoise::pending_rows {{folder ""}} {
+    if {$folder eq ""} {set folder $vitalnoise::root}
+    set fd [open [file join $folder signoff pending] r]
+    set rows {}
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^\s*([^#\s]\S*)} $line -> key]} {lappend rows $key}
+    }
+    close $fd
+    return $rows
 }
 
 # Cores that this process may use
