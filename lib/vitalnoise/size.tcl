@@ -1121,23 +1121,51 @@ proc vitalnoise::size::trim_sizing {kit sizes figures targets} {
 # where a correction on the mean of tt_lv and ss_lv_cold left a gap of
 # 2.1 LSB at ss_lv_cold.
 
+# Deck of each bit alone into OUTP, latch in reset. It is written for the
+# sized bit count; benches/trim_dac_bits.sp, which the dac command runs,
+# drives the eight bits that the layout draws, and would refuse a sizing
+# of another count before the check could judge it.
+proc vitalnoise::size::trim_bits_deck {bits} {
+    set pins {}
+    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {lappend pins T$k}
+    set lines [list "* vitalnoise trim bits: each bit alone into OUTP, latch in reset" \
+        ".param vdd=1.8" "vdd VDD 0 {vdd}" "iref IREF 0 1u" "vclk CLK 0 {vdd}" \
+        "xbias VDD 0 IREF VIN TAIL VBP VBC vn_bias" \
+        "xlatch 0 TAIL VIN VIN CLK OUTP OUTM TAIL vn_latch" \
+        "xtrim VDD 0 VBP VBC [join $pins] TS DOP DOM vn_trim" \
+        "vap DOP OUTP 0" "vam DOM OUTM 0" "vts TS 0 {vdd}"]
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend lines "vc$k C$k 0 0" "bt$k T$k 0 V=v(C$k)*v(VDD)"
+    }
+    lappend lines .control op "let zero = i(vap)" "print zero"
+    for {set k 0} {$k < $bits} {incr k} {
+        if {$k > 0} {lappend lines "alter vc[expr {$k - 1}] dc = 0"}
+        lappend lines "alter vc$k dc = 1" op "let bit$k = i(vap)" "print bit$k"
+    }
+    lappend lines .endc .end
+    join $lines \n
+}
+
 # Bit currents over code 0 (the keeper's), bit 0 first, of the trim in
-# TRIM at one corner, from benches/trim_dac_bits.sp as the dac command
-# runs it
+# TRIM at one corner
 proc vitalnoise::size::trim_bits {kit corner_name sizes trim dir} {
     set bits [dict get $trim trim_nbits]
     file mkdir $dir
     vitalnoise::write_file [file join $dir vn_trim.spice] [trim_netlist $kit $sizes $trim]
     vitalnoise::write_file [file join $dir vn_latch.spice] [latch_netlist $kit $sizes]
     vitalnoise::write_file [file join $dir vn_bias.spice] [bias_netlist $kit $sizes]
-    set output trim_dac_bits.txt
-    file delete [file join $dir $output]
-    vitalnoise::run_deck $kit $corner_name [file join $vitalnoise::root benches trim_dac_bits.sp] \
-        [lmap c {vn_bias vn_latch vn_trim} {file join $dir $c.spice}] $dir
-    set currents [vitalnoise::dac::parse_bits {*}[vitalnoise::dac::lines $dir $output] \
-        $vitalnoise::dac::bit_codes]
-    set sample [vitalnoise::dac::sample_figures $currents $bits]
-    return [dict get $sample bits]
+    vitalnoise::write_file [file join $dir deck.sp] [trim_bits_deck $bits]
+    set r [vitalnoise::run_deck $kit $corner_name [file join $dir deck.sp] \
+        [lmap c {vn_bias vn_latch vn_trim} {file join $dir $c.spice}] $dir]
+    set currents {}
+    if {![dict exists $r zero]} {error "size $kit: trim bits at $corner_name: no zero in $dir"}
+    for {set k 0} {$k < $bits} {incr k} {
+        if {![dict exists $r bit$k]} {error "size $kit: trim bits at $corner_name: no bit$k in $dir"}
+        set i [expr {[dict get $r bit$k] - [dict get $r zero]}]
+        if {!($i > 0.0)} {error "size $kit: trim bit $k at $corner_name carries $i A"}
+        lappend currents $i
+    }
+    return $currents
 }
 
 # Shunt widths and the reference width, corrected until every bit is
