@@ -251,6 +251,13 @@ proc sizes_case {name} {
         missing_key     {{^\s*trim_dnl_msb_rms\s} drop}
         not_a_number    {{^(\s*ss_lv_cold\.gm_pair\s+\S+)$} {\1S}}
         no_range_corner {{^\s*sf_lv_cold\.} drop}
+        no_gain         {{^\s*trim_gain\s} drop}
+        gain_short      {{ss_lv_cold \{full 1.12 mid 1.07 top 1.17\} } {}}
+        gain_no_mid     {{mid 1.07 } {}}
+        gain_garbled    {{full 1.12 mid} {full x mid}}
+        gain_negative   {{full 1.12 mid} {full -1.12 mid}}
+        no_spreads      {{^\s*trim_reference_spreads\s} drop}
+        spread_short    {{ss_lv_cold 0.05 } {}}
     }
     if {$name eq "good" || ![dict exists $variants $name]} {
         set path [file join $::cases sizes_$name.tcl]
@@ -291,6 +298,29 @@ test dac-5.4 {a range corner without predictions fails} -body {
 test dac-5.5 {a missing sizes file fails} -body {
     sizes_case no_such
 } -returnCodes error -match glob -result {dac sky130: sizes file * is missing; vitalnoise size sky130 writes it}
+
+test dac-5.6 {the good sizes give each corner's gains and reference spread} -body {
+    set inputs [sizes_case good]
+    lmap c {tt ss_lv_cold sf_lv_cold} {
+        lmap name {gain gain_mid spread} {dict get $inputs corners $c $name}
+    }
+} -result {{1.1 1.05 0.04} {1.12 1.07 0.05} {1.08 1.04 0.05}}
+
+test dac-5.7 {a missing, short, partial, garbled or negative gain fails} -body {
+    lmap name {no_gain gain_short gain_no_mid gain_garbled gain_negative} {
+        catch {sizes_case $name} message
+        regsub {^dac sky130: \S+: } $message {} message
+        set message
+    }
+} -result {{trim(trim_gain) is missing} {trim(trim_gain) has no ss_lv_cold} {trim(trim_gain) at ss_lv_cold has no mid gain} {trim(trim_gain) full at ss_lv_cold: 'x' is not a number} {trim(trim_gain) full at ss_lv_cold, -1.12, is not positive}}
+
+test dac-5.8 {missing reference spreads, or one corner's, fail} -body {
+    lmap name {no_spreads spread_short} {
+        catch {sizes_case $name} message
+        regsub {^dac sky130: \S+: } $message {} message
+        set message
+    }
+} -result {{trim(trim_reference_spreads) is missing} {trim(trim_reference_spreads) has no ss_lv_cold}}
 
 # ---------------------------------------------------------------------------
 # Loop shares
@@ -334,17 +364,50 @@ test dac-6.6 {weights are the bit currents over gm, bit 0 first; a bit of zero f
 } -result {{0.0001 0.0002} 1 {weights: bit current 0.0 is not positive}}
 
 # ---------------------------------------------------------------------------
+# Gain in the deciding latch
+# ---------------------------------------------------------------------------
+
+test dac-10.1 {the bisected balance against the static trim times the gain} -body {
+    rounded [vitalnoise::dac::gain_figures 22e-3 20e-3 1.05] {predicted measured ratio met} %.6f
+} -result {0.021000 1.100000 1.047619 0.000000}
+
+test dac-10.2 {the 3 % band: just inside its edges the gain passes, just past them it fails} -body {
+    lmap balance {1.0299e-3 1.0301e-3 0.9701e-3 0.9699e-3} {
+        dict get [vitalnoise::dac::gain_figures $balance 1.0e-3 1.0] met
+    }
+} -result {1 0 1 0}
+
+test dac-10.3 {a gain taken as one misses a trim 6 % stronger than its current over gm} -body {
+    dict get [vitalnoise::dac::gain_figures 1.06e-3 1.0e-3 1.0] met
+} -result 0
+
+test dac-10.4 {a garbled balance, a static trim of zero or a negative gain fails} -body {
+    lmap arguments {{x 1e-3 1.0} {1e-3 0.0 1.0} {1e-3 1e-3 -1.1}} {
+        catch {vitalnoise::dac::gain_figures {*}$arguments}
+    }
+} -result {1 1 1}
+
+test dac-10.5 {the loop's gm is gm_pair over the gain} -body {
+    format %.4g [vitalnoise::dac::loop_gm {corners {tt {gm_pair 3.3e-5 gain 1.1}}} tt]
+} -result 3e-05
+
+# ---------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------
 
-proc verdict {full_high full_low msb_met loop_met agree {gm 3.8e-5}} {
-    set inputs {trim {trim_full_scale_current 1.0e-6} corners {sf_lv_cold {sigma_os 6.0e-3}}}
+proc verdict {full_high full_low msb_met loop_met agree {gm 3.8e-5} {gain_met 1} {gain 1.0}
+        {spread 0.05}} {
+    set inputs [dict create trim {trim_full_scale_current 1.0e-6} corners [dict create \
+        sf_lv_cold [dict create sigma_os 6.0e-3 gm_pair $gm gain $gain] tt [dict create spread 0.05]]]
     set transfer [dict create sf_lv_cold [dict create gm $gm 1 [dict create full_scale $full_high] \
         0 [dict create full_scale $full_low]]]
-    set mismatch [dict create tt [dict create met $msb_met msb_sigma 1.0 predicted 2.0 ratio 0.5]]
+    set gains [dict create sf_lv_cold [dict create met $gain_met balance 20e-3 code 128 \
+        predicted 21e-3 gain 1.1 ratio 0.9524]]
+    set mismatch [dict create tt [dict create met $msb_met msb_sigma 1.0 predicted 2.0 ratio 0.5 \
+        full_scale_sigma $spread]]
     set loop [dict create tt [dict create met $loop_met agree $agree \
         rtl {miss_acq 0.02 miss 0.012} model {miss_acq 0.021 miss 0.011}]]
-    vitalnoise::dac::failures $inputs $transfer $mismatch $loop sf_lv_cold
+    vitalnoise::dac::failures $inputs $transfer $gains $mismatch $loop sf_lv_cold
 }
 
 test dac-7.1 {every figure within its limit gives no failure} -body {
@@ -367,6 +430,27 @@ test dac-7.4 {a range just short of 4 sigma_os and the systematic offset fails, 
         [llength [verdict 1.0005e-6 0.999e-6 1 1 1 $gm]] [lindex [verdict 0.999e-6 1.0005e-6 1 1 1 $gm] 0]
 } -result {{} 1 1 {sf_lv_cold: range 24.03 mV at the input, under the 24.05 mV that 4 sigma_os and the systematic offset need}}
 
+# The same range is met with a gain of 1.1 and short of it under 1, the
+# balance being the current over gm times the gain
+test dac-7.6 {the range counts the trim's gain} -body {
+    set gm [expr {1.0e-6 / 24.05e-3}]
+    list [llength [verdict 0.95e-6 0.95e-6 1 1 1 $gm 1 1.1]] \
+        [llength [verdict 1.001e-6 1.001e-6 1 1 1 $gm 1 0.99]]
+} -result {0 1}
+
+test dac-7.7 {a gain outside its band fails alone} -body {
+    verdict 1.0e-6 1.0e-6 1 1 1 3.8e-5 0
+} -result {{sf_lv_cold: balance 20.000 mV bisected at code 128, 21.000 mV predicted from the sizer's gain 1.100 (ratio 0.9524, band 3 %)}}
+
+# against the sizer's 5 %, the band is 3.25 % to 6.75 %
+test dac-7.8 {a full-scale spread just past the 35 % band fails, on either side} -body {
+    set gm 3.8e-5
+    list [llength [verdict 1.0e-6 1.0e-6 1 1 1 $gm 1 1.0 0.0674]] \
+        [llength [verdict 1.0e-6 1.0e-6 1 1 1 $gm 1 1.0 0.0676]] \
+        [llength [verdict 1.0e-6 1.0e-6 1 1 1 $gm 1 1.0 0.0326]] \
+        [llength [verdict 1.0e-6 1.0e-6 1 1 1 $gm 1 1.0 0.0324]]
+} -result {0 1 0 1}
+
 test dac-7.5 {a listed miss passes, an unlisted one fails, a listed figure that is met fails} -body {
     set verdicts {{k:a 0 {a misses}} {k:b 0 {b misses}} {k:c 1 {c is met}} {k:d 1 {d is met}}}
     vitalnoise::dac::judge $verdicts {k:a k:c}
@@ -388,8 +472,9 @@ test dac-8.1 {the results file reads back as an array} -body {
         [dict create samples $samples run build/y]]
     set loop [dict create rtl {draws 10 miss_acq 0.1 miss 0.0 worst_acq 0.5 worst 0.3} \
         model {draws 80 miss_acq 0.1 miss 0.0 worst_acq 0.5 worst 0.3} per_sample {0.0 0.0} \
-        beyond 0.0 lsb 1e-4 sigma 5e-4 span 7e-4 agree 1 met 1 run build/z]
-    set text [vitalnoise::dac::results_file sky130 [dict create tt $record] \
+        beyond 0.0 lsb 1e-4 sigma 5e-4 gain 1.1 span 7e-4 agree 1 met 1 run build/z]
+    set gain [vitalnoise::dac::gain_figures 20e-3 18e-3 1.1]
+    set text [vitalnoise::dac::results_file sky130 [dict create tt $record] [dict create tt $gain] \
         [dict create tt $mismatch] [dict create tt $loop] {transfer 1.0 mismatch 2.0 loop 3.0}]
     set interp [interp create -safe]
     $interp eval $text
@@ -397,8 +482,8 @@ test dac-8.1 {the results file reads back as an array} -body {
     interp delete $interp
     list [string match "# results.tcl: generated by bin/vitalnoise dac sky130*" $text] \
         $dac(tt.transfer.ts1.lsb) $dac(tt.transfer.ts0.gap_code) $dac(tt.mismatch.sample_gap_code) \
-        $dac(tt.loop.rtl.draws) $dac(time.loop)
-} -result {1 1e-09 2 {128 32} 10 3}
+        $dac(tt.loop.rtl.draws) $dac(time.loop) $dac(tt.gain.met)
+} -result {1 1e-09 2 {128 32} 10 3 1}
 
 # ---------------------------------------------------------------------------
 # Jobs and the real bench

@@ -10,12 +10,12 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib vitalnoise ngspice.tcl]
+source [file join $root lib vitalnoise vitalnoise.tcl]
 source [file join $root tests listed.tcl]
 
 set bench     [file join $root benches offset.sp]
 set zero      [file join $root benches trim_zero.sp]
-set memory    [file join $root benches trim_memory.sp]
+set balance   [file join $root benches trim_balance.sp]
 set bias      [file join $root cells sky130 vn_bias.spice]
 set extracted [file join $root build extracted]
 set work      [file join $root build tests offset]
@@ -30,15 +30,6 @@ proc zero_uv {corner netlists run sign} {
     global zero work
     dict get [vitalnoise::run_deck sky130 $corner $zero $netlists [file join $work $run] \
         [dict create code_sign $sign]] vos_uv
-}
-
-# Balancing input of the second decision after a first one forced by PRIOR
-proc memory_uv {corner netlists run prior code} {
-    global memory work
-    set params [dict create prior $prior]
-    for {set k 0} {$k < 8} {incr k} {dict set params t$k [expr {([lindex $code 0] >> $k) & 1}]}
-    dict set params ts [lindex $code 1]
-    dict get [vitalnoise::run_deck sky130 $corner $memory $netlists [file join $work $run] $params] vos_uv
 }
 
 proc offset_ok {vos_uv} {
@@ -131,44 +122,104 @@ test offset-3.4 {a trim without the bus SX fails at tt} -body {
 } -result {0 0 1}
 
 # ---------------------------------------------------------------------------
-# Memory of the previous decision
+# Memory of the previous decisions
 # ---------------------------------------------------------------------------
 # A node of the trim that follows an output through a decision and is not
 # restored by the next release shifts the balance toward repeating the bit.
-# The shift between a first decision forced high and one forced low must
-# stay within the same 50 uV; at P1 near one half it makes the lag-1
-# autocorrelation about 0.4 times the shift over sigma_n.
+# The shift between six priors forced high and six forced low must stay
+# within 50 uV; at P1 near one half it makes the lag-1 autocorrelation
+# about 0.4 times the shift over sigma_n. Full scale of both signs at three
+# corners and two inner codes at ss_lv_cold run here; bin/vitalnoise memory
+# runs every code of both signs at every corner.
 
-foreach corner {tt ss_lv_cold} {
-    foreach {name code} {zero {0 0} code16 {16 1}} {
-        test offset-4.$corner.$name "extracted latch and trim at code $code, memory within 50 uV at $corner" -body {
-            set netlists [lmap c {vn_latch vn_bias vn_trim} {file join $extracted $c.spice}]
-            set high [memory_uv $corner $netlists memory_${corner}_${name}_high 5e-3 $code]
-            set low  [memory_uv $corner $netlists memory_${corner}_${name}_low -5e-3 $code]
-            set shift [expr {$low - $high}]
-            set detail [format "balance %.1f uV after a high decision, %.1f uV after a low one,\
-                shift %.1f uV against 50 uV" $high $low $shift]
-            puts "memory of the extracted latch and trim at $corner, code $code: $detail"
-            listed_miss vitalnoise:trim:memory:$corner:$name [offset_ok $shift] $detail
-        } -result 1
-    }
+set memory_cases {
+    {ss_lv_cold 255 1} {ss_lv_cold 255 0} {tt_lv 255 1} {tt_lv 255 0}
+    {ff_hv_hot 255 1} {ff_hv_hot 255 0} {ss_lv_cold 16 1} {ss_lv_cold 128 1}
 }
 
+# Every case at once, side by side, on the extracted cells
+proc memory_results {} {
+    global memory_cache memory_cases extracted work root
+    if {![info exists memory_cache]} {
+        set sizes [file join $root build sky130 sizes.tcl]
+        set inputs [vitalnoise::dac::read_sizes sky130 $sizes {ss_lv_cold tt_lv ff_hv_hot}]
+        set netlists [lmap c {vn_latch vn_bias vn_trim} {file join $extracted $c.spice}]
+        set memory_cache [vitalnoise::memory::measure sky130 $inputs $memory_cases $netlists \
+            [file join $work memory]]
+    }
+    return $memory_cache
+}
+
+foreach case $memory_cases {
+    lassign $case corner code sign
+    test offset-4.$corner.$code.ts$sign "extracted latch and trim at code $code, TS $sign, memory\
+            after six priors within 50 uV at $corner" -body {
+        set figures [dict get [memory_results] $case]
+        set line [vitalnoise::memory::line $case $figures]
+        puts $line
+        listed_miss [vitalnoise::memory::key {*}$case] [dict get $figures met] $line
+    } -result 1
+}
+
+# The balance deck without the trim: the latch and bias alone
 test offset-4.latch {the latch alone keeps no memory at tt} -body {
-    global root extracted work
-    set deck [vitalnoise::read_file $memory]
+    global root extracted work balance
+    set deck [vitalnoise::read_file $balance]
     regsub -line {^xtrim .*$} $deck "" deck
     regsub -all -line {^vt[0-7s] .*$} $deck "" deck
     file mkdir $work
-    set alone [file join $work trim_memory_alone.sp]
+    set alone [file join $work trim_balance_alone.sp]
     vitalnoise::write_file $alone $deck
     set netlists [lmap c {vn_latch vn_bias} {file join $extracted $c.spice}]
-    set high [dict get [vitalnoise::run_deck sky130 tt $alone $netlists [file join $work alone_high] \
-        {prior 5e-3}] vos_uv]
-    set low [dict get [vitalnoise::run_deck sky130 tt $alone $netlists [file join $work alone_low] \
-        {prior -5e-3}] vos_uv]
+    set result {}
+    foreach {name prior} {high 5e-3 low -5e-3} {
+        lappend result [dict get [vitalnoise::run_deck sky130 tt $alone $netlists \
+            [file join $work alone_$name] [dict create prior $prior center 0 span 2e-4 \
+            halvings 8]] balance_uv]
+    }
+    lassign $result high low
     puts [format "memory of the extracted latch alone at tt: shift %.1f uV" [expr {$low - $high}]]
     offset_ok [expr {$low - $high}]
 } -result 1
+
+# ---------------------------------------------------------------------------
+# Check of the memory check
+# ---------------------------------------------------------------------------
+
+test offset-5.1 {a shift at the limit passes, just past it fails, in both orders} -body {
+    lmap pair {{0.0 50e-6} {0.0 50.1e-6} {50e-6 0.0} {50.1e-6 0.0} {-1e-3 -0.95e-3}} {
+        lindex [vitalnoise::memory::judge_shift {*}$pair] 1
+    }
+} -result {1 0 1 0 1}
+
+test offset-5.2 {the shift is the balance after low priors less that after high ones} -body {
+    format %.1f [expr {1e6 * [lindex [vitalnoise::memory::judge_shift -30.0e-3 -29.98e-3] 0]}]
+} -result 20.0
+
+test offset-5.3 {a garbled or missing balance fails} -body {
+    list [catch {vitalnoise::memory::judge_shift x 0.0} a] $a \
+        [catch {vitalnoise::memory::judge_shift 0.0 {}} b] $b \
+        [catch {vitalnoise::memory::balance [file join $work no_such_run]} c] [string match *missing $c]
+} -result {1 {memory: balance 'x' is not a number} 1 {memory: balance '' is not a number} 1 1}
+
+test offset-5.4 {the predicted balance takes the sign of TS, the gain and gm} -body {
+    set inputs {trim {trim_lsb_current 4e-9} corners {tt {gain 1.1 gm_pair 4e-5}}}
+    list [format %.4f [expr {1e3 * [vitalnoise::memory::predicted $inputs tt 100 1]}]] \
+        [format %.4f [expr {1e3 * [vitalnoise::memory::predicted $inputs tt 100 0]}]] \
+        [format %.4f [expr {1e3 * [vitalnoise::memory::span 1e-3]}]] \
+        [format %.4f [expr {1e3 * [vitalnoise::memory::span -20e-3]}]]
+} -result {-11.0000 11.0000 0.3000 2.4000}
+
+test offset-5.5 {a bisection whose balance lies outside its window fails} -body {
+    set netlists [lmap c {vn_latch vn_bias} {file join $root cells sky130 $c.spice}]
+    lappend netlists [file join $root build sky130 cells vn_trim.spice]
+    vitalnoise::run_deck sky130 tt $balance $netlists [file join $work outside] \
+        {code 16 ts 1 kpri 1 center 1e-3 span 0.5e-3 halvings 3}
+} -returnCodes error -match glob -result {ngspice: * trim_balance: error, the balance lies under the window}
+
+test offset-5.6 {the table puts each case under its corner and marks one not run} -body {
+    set result [dict create {tt 16 1} {shift 2e-6} {tt 16 0} {shift -1.5e-6} {ff 16 1} {shift 3e-6}]
+    lrange [vitalnoise::memory::table $result {tt ff} {16} T] 5 end
+} -result {{   * - Code, sign} {     - tt (uV)} {     - ff (uV)} {   * - 16, TS 1} {     - 2.0} {     - 3.0} {   * - 16, TS 0} {     - -1.5} {     - -}}
 
 cleanupTests

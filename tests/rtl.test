@@ -569,4 +569,145 @@ test rtl-9.12 {a load code outside full scale fails} -body {
     loop_failure {*}[good_args +load_code=[expr {$full + 1}]]
 } -match glob -result "*+load_code=[expr {$full + 1}] is outside*"
 
+# ---------------------------------------------------------------------------
+# Window thresholds
+# ---------------------------------------------------------------------------
+# A tracking window holds the code while W/2 - D <= ones <= W/2 + D, with
+# W/2 taken as a real number, so at W 127 and D 12 the counts 52 to 75 hold.
+# Each case loads half scale on one side and runs one window.
+
+set threshold_cases {upper_edge_ts0 upper_edge_ts1 upper_past_ts0 upper_past_ts1
+                     lower_edge_ts0 lower_edge_ts1 lower_past_ts0 lower_past_ts1}
+
+# Lowest and highest ones count of a window that holds the code
+proc dead_band_edges {w d} {
+    if {![string is integer -strict $w] || ![string is integer -strict $d]
+            || $w < 1 || $d < 0 || 2 * $d >= $w} {
+        error "no dead band at W '$w', D '$d'"
+    }
+    set held {}
+    for {set ones 0} {$ones <= $w} {incr ones} {
+        if {abs(2 * $ones - $w) <= 2 * $d} {lappend held $ones}
+    }
+    if {$held eq ""} {error "no count holds at W $w, D $d"}
+    list [lindex $held 0] [lindex $held end]
+}
+
+# Ones, signed step, change of magnitude and TS after the window, by case
+proc threshold_expected {w d} {
+    lassign [dead_band_edges $w $d] low high
+    set above [expr {$high + 1}]
+    set below [expr {$low - 1}]
+    dict create \
+        upper_edge_ts0 [list $high   0  0 0] \
+        upper_edge_ts1 [list $high   0  0 1] \
+        upper_past_ts0 [list $above  1  1 0] \
+        upper_past_ts1 [list $above  1 -1 1] \
+        lower_edge_ts0 [list $low    0  0 0] \
+        lower_edge_ts1 [list $low    0  0 1] \
+        lower_past_ts0 [list $below -1 -1 0] \
+        lower_past_ts1 [list $below -1  1 1]
+}
+
+# Figures as a correct testbench prints them
+proc threshold_perfect {w d} {
+    set figures [dict create]
+    dict for {case values} [threshold_expected $w $d] {
+        foreach name {ones step magnitude ts} value $values {
+            dict set figures ${case}_$name $value
+        }
+    }
+    return $figures
+}
+
+proc threshold_figures {search} {
+    global threshold_cache
+    set key [lmap name {nbits w d} {dict get $search $name}]
+    if {![info exists threshold_cache($key)]} {
+        set image [rtl::compile threshold_[join $key _] tb_threshold \
+            {tests/rtl/tb_threshold.v rtl/trim_search.v} [rtl::loop_parameters $search]]
+        set threshold_cache($key) [rtl::run $image]
+    }
+    return $threshold_cache($key)
+}
+
+# One line for each case whose figures differ from the expected ones
+proc threshold_errors {figures w d cases} {
+    set expected [threshold_expected $w $d]
+    set errors {}
+    foreach case $cases {
+        set measured [lmap name {ones step magnitude ts} {rtl::figure $figures ${case}_$name}]
+        set wanted [dict get $expected $case]
+        if {$measured ne $wanted} {
+            lappend errors "window threshold off: $case gave ones, step, magnitude, TS\
+                $measured, not $wanted"
+        }
+    }
+    join $errors \n
+}
+
+proc loop_thresholds {cases} {
+    global loop
+    threshold_errors [threshold_figures $loop] [dict get $loop w] [dict get $loop d] $cases
+}
+
+test rtl-10.1 {dead-band edges at W 15, W 16 and W 127, as counted by hand} -body {
+    list [dead_band_edges 15 2] [dead_band_edges 16 2] [dead_band_edges 16 0] \
+        [dead_band_edges 127 12]
+} -result {{6 9} {6 10} {8 8} {52 75}}
+
+test rtl-10.2 {the edges refuse a band as wide as the window, no band and garbled input} -body {
+    lmap pair {{15 8} {15 -1} {15 0} {x 2} {15 {}} {15 2.5}} {
+        catch {dead_band_edges {*}$pair}
+    }
+} -result {1 1 1 1 1 1}
+
+test rtl-10.3 {the testbench finds the same edges and no code moves inside a window} -body {
+    set figures [threshold_figures $loop]
+    list [rtl::figure $figures hold_low] [rtl::figure $figures hold_high] \
+        [rtl::figure $figures early_changes]
+} -result [list {*}[dead_band_edges $w [dict get $loop d]] 0]
+
+test rtl-10.4 {a window on the upper edge holds the code, both signs} -body {
+    loop_thresholds {upper_edge_ts0 upper_edge_ts1}
+} -result {}
+
+test rtl-10.5 {one count above the upper edge steps up, toward TS low, both signs} -body {
+    loop_thresholds {upper_past_ts0 upper_past_ts1}
+} -result {}
+
+test rtl-10.6 {a window on the lower edge holds the code, both signs} -body {
+    loop_thresholds {lower_edge_ts0 lower_edge_ts1}
+} -result {}
+
+test rtl-10.7 {one count below the lower edge steps down, toward TS high, both signs} -body {
+    loop_thresholds {lower_past_ts0 lower_past_ts1}
+} -result {}
+
+test rtl-10.8 {every edge case at W 15 and at W 16, D 2} -body {
+    lmap search {{nbits 4 w 15 d 2} {nbits 4 w 16 d 2}} {
+        threshold_errors [threshold_figures $search] [dict get $search w] \
+            [dict get $search d] $threshold_cases
+    }
+} -result {{} {}}
+
+test rtl-10.9 {the threshold check reports a held step, a wrong direction and a moved edge} -body {
+    set figures [threshold_perfect 127 12]
+    set result [list [threshold_errors $figures 127 12 $threshold_cases]]
+    foreach {name value} {upper_past_ts0_step 0 lower_past_ts1_magnitude -1
+                          upper_edge_ts1_ones 76} {
+        lappend result [threshold_errors [dict replace $figures $name $value] 127 12 \
+            $threshold_cases]
+    }
+    return $result
+} -result [list {} \
+    {window threshold off: upper_past_ts0 gave ones, step, magnitude, TS 76 0 1 0, not 76 1 1 0} \
+    {window threshold off: lower_past_ts1 gave ones, step, magnitude, TS 51 -1 -1 1, not 51 -1 1 1} \
+    {window threshold off: upper_edge_ts1 gave ones, step, magnitude, TS 76 0 0 1, not 75 0 0 1}]
+
+test rtl-10.10 {a missing figure fails the threshold check} -body {
+    threshold_errors [dict remove [threshold_perfect 127 12] lower_edge_ts0_ts] 127 12 \
+        $threshold_cases
+} -returnCodes error -result {no line 'lower_edge_ts0_ts = ...' in the output}
+
 cleanupTests

@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 
 namespace eval vitalnoise::dac {
-    # corners of every part; the transfer also runs at the sizer's range
-    # corner, where the full scale is held to the sizer's
-    variable corners {tt ss_lv_cold}
+    # corners of the mismatch and loop parts, those of the yield row; the
+    # transfer and the gain run at every corner
+    variable corners {tt_lv ss_lv_cold}
     variable seeds   {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
     variable jobs    [expr {min(6, max(2, [vitalnoise::cores]))}]
 
@@ -15,8 +15,17 @@ namespace eval vitalnoise::dac {
 
     # limits: full scale at the range corner against the sizer's, and the
     # sigma of the MSB step error against the sizer's rms
-    variable range_band 0.05
-    variable msb_band   0.30
+    variable range_band  0.05
+    variable msb_band    0.30
+    variable spread_band 0.35
+
+    # the trim's gain in the deciding latch, bisected at gain_code, against
+    # the sizer's within gain_band; gain_span and gain_halvings set the
+    # bisection's window around the prediction and its steps
+    variable gain_code     128
+    variable gain_band     0.03
+    variable gain_span     0.25
+    variable gain_halvings 11
 
     # loop runs: draws a corner, shared alike by the samples, and the passes
     # of the window model over the same offsets
@@ -379,8 +388,38 @@ proc vitalnoise::dac::read_sizes {kit file corners} {
         error "dac $kit: $file: trim(trim_range_corner) is missing"
     }
     lappend corners [dict get $trim trim_range_corner]
+    foreach key {trim_gain trim_reference_spreads} {
+        if {![dict exists $trim $key]} {error "dac $kit: $file: trim($key) is missing"}
+        if {[catch {dict size [dict get $trim $key]}]} {
+            error "dac $kit: $file: trim($key) is not a list of corners and values"
+        }
+    }
+    set spreads [dict get $trim trim_reference_spreads]
+    set gains [dict get $trim trim_gain]
+    if {[catch {dict size $gains}]} {error "dac $kit: $file: trim(trim_gain) is not a list of corners and gains"}
     set figures [dict create]
     foreach corner [lsort -unique $corners] {
+        if {![dict exists $spreads $corner]} {
+            error "dac $kit: $file: trim(trim_reference_spreads) has no $corner"
+        }
+        set spread [need_number [dict get $spreads $corner] \
+            "dac $kit: $file: trim(trim_reference_spreads) at $corner"]
+        if {!($spread > 0.0)} {
+            error "dac $kit: $file: trim(trim_reference_spreads) at $corner, $spread, is not positive"
+        }
+        dict set figures $corner spread $spread
+        if {![dict exists $gains $corner]} {error "dac $kit: $file: trim(trim_gain) has no $corner"}
+        set g [dict get $gains $corner]
+        foreach {name key} {full gain mid gain_mid} {
+            if {[catch {dict exists $g $name} there] || !$there} {
+                error "dac $kit: $file: trim(trim_gain) at $corner has no $name gain"
+            }
+            set gain [need_number [dict get $g $name] "dac $kit: $file: trim(trim_gain) $name at $corner"]
+            if {!($gain > 0.0)} {
+                error "dac $kit: $file: trim(trim_gain) $name at $corner, $gain, is not positive"
+            }
+            dict set figures $corner $key $gain
+        }
         foreach name {gm_pair sigma_n sigma_os} {
             set key $corner.$name
             if {![dict exists $predicted $key]} {
@@ -561,6 +600,61 @@ proc vitalnoise::dac::transfer_part {kit corners inputs out} {
     return $result
 }
 
+# The balance at gain_code, the MSB alone, TS high, bisected at each corner
+# after one forced prior, against the sizer's MSB gain times that code's
+# current into OUTP in reset (the transfer run) over gm_pair
+proc vitalnoise::dac::gain_part {kit corners inputs transfer out} {
+    variable jobs
+    variable gain_code
+    variable gain_span
+    variable gain_halvings
+    set deck [file join $vitalnoise::root benches trim_balance.sp]
+    set queue {}
+    set expected [dict create]
+    foreach corner $corners {
+        set currents [dict get $transfer $corner 1 currents]
+        set current [expr {[lindex $currents $gain_code] - [lindex $currents 0]}]
+        set static [expr {$current / [dict get $inputs corners $corner gm_pair]}]
+        set volts [expr {[dict get $inputs corners $corner gain_mid] * $static}]
+        if {!($volts > 0.0)} {error "dac: code $gain_code gives no trim at $corner"}
+        dict set expected $corner [list $static $volts]
+        set dir [file join $out $corner gain]
+        prepare $dir [vitalnoise::compose_deck $kit $corner $deck [netlists $out] [dict create \
+            code $gain_code ts 1 kpri 1 center [expr {-$volts}] span [expr {$gain_span * $volts}] \
+            halvings $gain_halvings]] run.log
+        lappend queue $corner [list spice $kit $dir]
+    }
+    run_jobs $queue $jobs
+
+    set result [dict create]
+    foreach corner $corners {
+        set dir [file join $out $corner gain]
+        set r [vitalnoise::log_figures [file join $dir run.log]]
+        if {![dict exists $r balance_uv]} {error "dac: no balance_uv in [file join $dir run.log]"}
+        lassign [dict get $expected $corner] static volts
+        dict set result $corner [dict merge [gain_figures [expr {-1e-6 * [dict get $r balance_uv]}] \
+            $static [dict get $inputs corners $corner gain_mid]] \
+            [dict create code $gain_code run [relative $dir]]]
+    }
+    return $result
+}
+
+# The bisected balance against the static trim times GAIN: the measured
+# gain, the ratio to the prediction and whether it lies within gain_band
+proc vitalnoise::dac::gain_figures {balance static gain} {
+    variable gain_band
+    foreach {name value} [list balance $balance static $static gain $gain] {
+        need_number $value "gain: $name"
+    }
+    if {!($static > 0.0) || !($gain > 0.0)} {
+        error "gain: static trim $static and gain $gain must be positive"
+    }
+    set predicted [expr {$gain * $static}]
+    set ratio [expr {$balance / $predicted}]
+    dict create balance $balance static $static predicted $predicted gain $gain \
+        measured [expr {$balance / $static}] ratio $ratio met [within_band $balance $predicted $gain_band]
+}
+
 # The bits deck for every seed at each corner
 proc vitalnoise::dac::mismatch_part {kit corners inputs out} {
     variable jobs
@@ -616,17 +710,22 @@ proc vitalnoise::dac::loop_part {kit corners inputs transfer mismatch ratio_max 
         d [dict get $trim trim_d] windows [dict get $vitalnoise::trim::defaults tracking] \
         ratio_max $ratio_max]
     set image [rtl::compile_loop dac $loop]
-    set offsets [rtl::uniform_offsets $draws $full $offset_seed]
-    set hands [deal $offsets $count]
 
     # one RTL job a sample, one model job a corner. rtl::run writes its
-    # output beside the image, so each job runs a copy of its own.
+    # output beside the image, so each job runs a copy of its own. The
+    # currents become voltages through gm_pair over the trim's gain, and
+    # the offsets spread over the range that the corner needs.
     set queue {}
+    set spread [dict create]
     foreach corner $corners {
         set dir [file join $out $corner loop]
         file mkdir $dir
-        set gm [dict get $inputs corners $corner gm_pair]
+        set gm [loop_gm $inputs $corner]
         set lsb [expr {[dict get $transfer $corner 1 lsb] / $gm}]
+        set offsets [rtl::uniform_offsets $draws [expr {[range_needed $inputs $corner] / $lsb}] \
+            $offset_seed]
+        dict set spread $corner $offsets
+        set hands [deal $offsets $count]
         set corner_loop [dict merge $loop [dict create lsb $lsb \
             sigma [dict get $inputs corners $corner sigma_n]]]
         set samples {}
@@ -664,8 +763,9 @@ proc vitalnoise::dac::loop_part {kit corners inputs transfer mismatch ratio_max 
         }
         set rtl [combine_shares $runs]
         set model [check_shares [dict get $outputs $corner/model] "$corner window model"]
-        set gm [dict get $inputs corners $corner gm_pair]
+        set gm [loop_gm $inputs $corner]
         set sigma [dict get $inputs corners $corner sigma_n]
+        set offsets [dict get $spread $corner]
         set lsb [expr {[dict get $transfer $corner 1 lsb] / $gm}]
         set reaches [lmap sample [dict get $mismatch $corner samples] {
             expr {[tcl::mathop::+ {*}[dict get $sample bits]] / $gm}
@@ -674,13 +774,19 @@ proc vitalnoise::dac::loop_part {kit corners inputs transfer mismatch ratio_max 
             beyond [beyond_reach [lmap o $offsets {expr {$o * $lsb}}] $reaches \
                 [expr {$ratio_max * $sigma}]] \
             per_sample [lmap run $runs {dict get $run miss}] \
-            lsb $lsb sigma $sigma \
-            span [expr {[dict get $transfer $corner 1 full_scale] / $gm}] \
+            lsb $lsb sigma $sigma gain [dict get $inputs corners $corner gain] \
+            span [range_needed $inputs $corner] \
             agree [agreement $rtl $model] \
             met [miss_met [dict get $rtl miss] [dict get $vitalnoise::trim::defaults target]] \
             run [relative [file join $out $corner loop]]]
     }
     return $result
+}
+
+# gm_pair over the trim's gain: the current that moves the balancing input
+# of the deciding latch by one volt
+proc vitalnoise::dac::loop_gm {inputs corner} {
+    expr {[dict get $inputs corners $corner gm_pair] / [dict get $inputs corners $corner gain]}
 }
 
 # Share of OFFSETS, dealt as by deal, that lie beyond their sample's
@@ -709,9 +815,9 @@ proc vitalnoise::dac::agreement {rtl model} {
 # ---------------------------------------------------------------------------
 
 # Every figure outside its limit, one line each
-proc vitalnoise::dac::failures {inputs transfer mismatch loop range_corner} {
+proc vitalnoise::dac::failures {inputs transfer gain mismatch loop range_corner} {
     set lines {}
-    foreach verdict [verdicts $inputs $transfer $mismatch $loop $range_corner] {
+    foreach verdict [verdicts $inputs $transfer $gain $mismatch $loop $range_corner] {
         lassign $verdict key met text
         if {!$met} {lappend lines $text}
     }
@@ -728,7 +834,7 @@ proc vitalnoise::dac::range_needed {inputs corner} {
 
 # Every limit as {key met text}; the key is the row of signoff/pending that
 # lists the figure while it is missed
-proc vitalnoise::dac::verdicts {inputs transfer mismatch loop range_corner} {
+proc vitalnoise::dac::verdicts {inputs transfer gain mismatch loop range_corner} {
     variable range_band
     set trim [dict get $inputs trim]
     set result {}
@@ -743,17 +849,32 @@ proc vitalnoise::dac::verdicts {inputs transfer mismatch loop range_corner} {
     }
     dict for {corner record} $transfer {
         set full [expr {min([dict get $record 1 full_scale], [dict get $record 0 full_scale])}]
-        set range [expr {$full / [dict get $record gm]}]
+        set range [expr {$full / [loop_gm $inputs $corner]}]
         set need [range_needed $inputs $corner]
         lappend result [list vitalnoise:dac:range:$corner [expr {$range >= $need}] \
             [format "%s: range %.2f mV at the input, under the %.2f mV that 4 sigma_os and the\
             systematic offset need" $corner [expr {1e3 * $range}] [expr {1e3 * $need}]]]
+    }
+    dict for {corner figures} $gain {
+        lappend result [list vitalnoise:dac:gain:$corner [dict get $figures met] \
+            [format "%s: balance %.3f mV bisected at code %d, %.3f mV predicted from the sizer's\
+            gain %.3f (ratio %.4f, band %.0f %%)" $corner [expr {1e3 * [dict get $figures balance]}] \
+            [dict get $figures code] [expr {1e3 * [dict get $figures predicted]}] \
+            [dict get $figures gain] [dict get $figures ratio] \
+            [expr {100 * $vitalnoise::dac::gain_band}]]]
     }
     dict for {corner figures} $mismatch {
         lappend result [list vitalnoise:dac:msb_sigma:$corner [dict get $figures met] \
             [format "%s: MSB step error sigma %.3f LSB against the sizer's %.3f LSB\
             (ratio %.2f)" $corner [dict get $figures msb_sigma] [dict get $figures predicted] \
             [dict get $figures ratio]]]
+        set spread [dict get $inputs corners $corner spread]
+        lappend result [list vitalnoise:dac:reference_spread:$corner \
+            [within_band [dict get $figures full_scale_sigma] $spread $vitalnoise::dac::spread_band] \
+            [format "%s: full scale sigma %.2f %% over the samples against the sizer's %.2f %% for\
+            the reference copy there, off by more than %.0f %%" $corner \
+            [expr {100 * [dict get $figures full_scale_sigma]}] [expr {100 * $spread}] \
+            [expr {100 * $vitalnoise::dac::spread_band}]]]
     }
     dict for {corner figures} $loop {
         set target [dict get $vitalnoise::trim::defaults target]
@@ -832,7 +953,7 @@ proc vitalnoise::dac::write_samples {path kit corner samples} {
 }
 
 # Figures as an array, one key a figure as CORNER.PART.NAME
-proc vitalnoise::dac::results_file {kit transfer mismatch loop times} {
+proc vitalnoise::dac::results_file {kit transfer gain mismatch loop times} {
     set rows {}
     dict for {corner record} $transfer {
         lappend rows $corner.transfer.run [dict get $record run] \
@@ -844,6 +965,9 @@ proc vitalnoise::dac::results_file {kit transfer mismatch loop times} {
                 lappend rows $corner.transfer.ts$sign.$name $value
             }
         }
+    }
+    dict for {corner record} $gain {
+        dict for {name value} $record {lappend rows $corner.gain.$name $value}
     }
     dict for {corner record} $mismatch {
         dict for {name value} $record {
@@ -861,7 +985,7 @@ proc vitalnoise::dac::results_file {kit transfer mismatch loop times} {
                 lappend rows $corner.loop.$path.$name $value
             }
         }
-        foreach name {per_sample beyond lsb sigma span agree met run} {
+        foreach name {per_sample beyond lsb sigma gain span agree met run} {
             lappend rows $corner.loop.$name [dict get $record $name]
         }
     }
@@ -890,7 +1014,7 @@ proc vitalnoise::dac::at_code {figures name code} {
         [dict get $figures 0 $name] [dict get $figures 0 $code]
 }
 
-proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_corner date} {
+proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max range_corner date} {
     variable range_band
     variable msb_band
     variable seeds
@@ -910,7 +1034,8 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
         TS = 1. Each column is one run of\
         ``$vitalnoise::dac::title $kit`` on $date, whose directory is named in the last row.\
         The runs read the sizes file and the cells as copied into build/$kit/dac/inputs at the\
-        start. The range in volts is the full scale over gm_pair of the corner.\
+        start. The LSB and the range at the input are the currents over gm_pair of the corner\
+        times the sizer's gain there (Table 4a).\
         At the range corner $range_corner the full scale is held within\
         [format %.0f [expr {100 * $range_band}]] % of the sizer's\
         [format %.4f [expr {1e6 * [dict get $trim trim_full_scale_current]}]] uA."
@@ -935,13 +1060,33 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
         foreach corner $corners {
             set record [dict get $transfer $corner]
             set f $record
-            set gm [dict get $record gm]
+            set gm [loop_gm $inputs $corner]
             lappend row [eval $script]
         }
         lappend rows $row
     }
     lappend lines {*}[vitalnoise::size::rst_table "Table 4. Transfer of vn_trim, TS = 1 / TS = 0" \
         [concat Figure $corners] $rows]
+
+    # gain
+    lappend lines "" "Table 4a holds the trim in the deciding latch against Table 4: the balancing\
+        input at code $vitalnoise::dac::gain_code, TS = 1, bisected after one forced prior by\
+        benches/trim_balance.sp, against the code's current of Table 4 over gm_pair times the\
+        sizer's MSB gain of that corner. The ratio is held within\
+        [format %.0f [expr {100 * $vitalnoise::dac::gain_band}]] %, which a gain taken as one\
+        would miss."
+    set rows {}
+    dict for {corner g} $gain {
+        lappend rows [list $corner [format %.3f [expr {1e3 * [dict get $g static]}]] \
+            [format %.3f [dict get $g gain]] [format %.3f [expr {1e3 * [dict get $g predicted]}]] \
+            [format %.3f [expr {1e3 * [dict get $g balance]}]] [format %.3f [dict get $g measured]] \
+            [format %.4f [dict get $g ratio]] [expr {[dict get $g met] ? "met" : "missed"}] \
+            [dict get $g run]]
+    }
+    lappend lines {*}[vitalnoise::size::rst_table "Table 4a. Trim in the deciding latch at code\
+        $vitalnoise::dac::gain_code" [list Corner "current / gm (mV)" "sizer's gain" \
+            "predicted (mV)" "bisected (mV)" "measured gain" "bisected / predicted" "within band" \
+            run] $rows]
 
     # mismatch
     lappend lines "" "3.3 Mismatch" "~~~~~~~~~~~~" "" \
@@ -1020,9 +1165,10 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
     set any [dict get $loop [lindex $loop_corners 0]]
     lappend lines "" "3.4 Loop with the measured DAC" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "" \
         "Table 8 gives the miss rate of the loop (rtl/trim_loop.v through rtl::miss_shares)\
-        when its bit voltages are each sample's bit currents over gm_pair of the corner and the\
-        noise is the corner's predicted sigma_n. The offsets are\
-        [dict get $any rtl draws] draws spread uniformly over the corner's range (seed\
+        when its bit voltages are each sample's bit currents over gm_pair of the corner times\
+        the sizer's gain, and the noise is the corner's predicted sigma_n. The offsets are\
+        [dict get $any rtl draws] draws spread uniformly over the range that the corner needs,\
+        4 sigma_os and the systematic offset (seed\
         $vitalnoise::dac::offset_seed), dealt alike to the samples of Table 5, with\
         [dict get $vitalnoise::trim::defaults tracking] tracking windows. A miss is a residual\
         over $ratio_max sigma_n. The window model of lib/vitalnoise/trim.tcl runs the same\
@@ -1047,7 +1193,7 @@ proc vitalnoise::dac::report {kit inputs transfer mismatch loop ratio_max range_
             [expr {[dict get $l met] ? "met" : "missed"}] [dict get $l run]]
     }
     lappend lines {*}[vitalnoise::size::rst_table "Table 8. Miss rate of the loop with the measured DAC" \
-        [list Corner Draws "LSB / sigma_n" "offsets within +- (mV)" \
+        [list Corner Draws "LSB / sigma_n, in the deciding latch" "offsets within +- (mV)" \
             "after acquisition, RTL / model (%)" "after tracking, RTL / model (%)" \
             "largest residual, acquisition / tracking (sigma_n)" \
             "beyond the sample's full scale (%)" "agree" \
@@ -1098,6 +1244,12 @@ proc vitalnoise::dac::main {kit} {
         [dict get $times transfer]]
 
     set start [clock milliseconds]
+    set gain [gain_part $kit $transfer_corners $inputs $transfer $out]
+    dict set times gain [seconds $start]
+    puts [format "dac %s: gain at code %d, bisected at %s (%.0f s)" $kit $vitalnoise::dac::gain_code \
+        [join $transfer_corners {, }] [dict get $times gain]]
+
+    set start [clock milliseconds]
     set mismatch [mismatch_part $kit $corners $inputs $out]
     dict set times mismatch [seconds $start]
     puts [format "dac %s: mismatch, %d samples at %s (%.0f s)" $kit \
@@ -1109,13 +1261,14 @@ proc vitalnoise::dac::main {kit} {
     puts [format "dac %s: loop at %s (%.0f s)" $kit [join $corners {, }] [dict get $times loop]]
 
     vitalnoise::write_file [file join $out results.tcl] \
-        [results_file $kit $transfer $mismatch $loop $times]
+        [results_file $kit $transfer $gain $mismatch $loop $times]
     vitalnoise::write_file [file join $out trim_dac.rst] \
-        [report $kit $inputs $transfer $mismatch $loop $ratio_max $range_corner $date]
-    puts [summary $kit $transfer $mismatch $loop]
+        [report $kit $inputs $transfer $gain $mismatch $loop $ratio_max $range_corner $date]
+    puts [summary $kit $transfer $gain $mismatch $loop]
     puts "dac $kit: wrote [relative $out]/results.tcl and trim_dac.rst"
 
-    set problems [judge [verdicts $inputs $transfer $mismatch $loop $range_corner] [vitalnoise::pending_rows]]
+    set problems [judge [verdicts $inputs $transfer $gain $mismatch $loop $range_corner] \
+        [vitalnoise::pending_rows]]
     if {[llength $problems]} {
         error "dac $kit: [llength $problems] figures outside their limits or wrongly listed:\n \
             [join $problems "\n  "]"
@@ -1126,7 +1279,7 @@ proc vitalnoise::dac::seconds {start} {
     expr {([clock milliseconds] - $start) / 1000.0}
 }
 
-proc vitalnoise::dac::summary {kit transfer mismatch loop} {
+proc vitalnoise::dac::summary {kit transfer gain mismatch loop} {
     set lines [list [format "%-11s %-17s %-19s %-27s %-27s %s" corner "LSB (nA)" \
         "full scale (uA)" "worst DNL (code)" "largest gap (code)" "-0 to +0 (LSB)"]]
     dict for {corner f} $transfer {
@@ -1136,6 +1289,10 @@ proc vitalnoise::dac::summary {kit transfer mismatch loop} {
                 [dict get $f 0 dnl_worst] [dict get $f 0 dnl_worst_code]] \
             [format "%.2f (%d) / %.2f (%d)" [dict get $f 1 gap] [dict get $f 1 gap_code] \
                 [dict get $f 0 gap] [dict get $f 0 gap_code]] [dict get $f zero_step]]
+    }
+    dict for {corner g} $gain {
+        lappend lines [format "%-11s gain %.4f bisected at code %d against the sizer's %.4f (ratio %.4f)" \
+            $corner [dict get $g measured] [dict get $g code] [dict get $g gain] [dict get $g ratio]]
     }
     dict for {corner m} $mismatch {
         lappend lines [format "%-11s MSB step error mean %+.2f LSB, sigma %.2f LSB against the\

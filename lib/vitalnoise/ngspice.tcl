@@ -158,12 +158,16 @@ proc vitalnoise::ngspice_batch {kit dir} {
 # A plain deck's printed figures as a dict; every "name = value" line must
 # be a number
 proc vitalnoise::run_ngspice {kit dir} {
-    set log [ngspice_batch $kit $dir]
+    log_figures [ngspice_batch $kit $dir]
+}
+
+# The "name = value" lines of a batch log as a dict
+proc vitalnoise::log_figures {log} {
     set figures [dict create]
     foreach line [split [read_file $log] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             if {![string is double -strict $value]} {
-                error "ngspice in $dir: $name = $value is not a number"
+                error "ngspice in [file dirname $log]: $name = $value is not a number"
             }
             dict set figures $name $value
         }

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set vitalnoise_dir [file dirname [file normalize [info script]]]
-foreach part {ngspice tables lookup trim size check noise sources dac} {
+foreach part {ngspice tables lookup trim size check noise sources dac memory} {
     source [file join $vitalnoise_dir $part.tcl]
 }
 unset vitalnoise_dir part
@@ -31,6 +31,10 @@ commands:
   dac KIT
         transfer of the trim DAC vn_trim at every corner, and its mismatch
         samples and loop miss rate at tt and ss_lv_cold, into build/KIT/dac/
+  memory KIT
+        shift of the trim's balance between six priors forced high and six
+        forced low, codes 0, 16, 128 and 255 of both signs at every corner,
+        on the extracted cells, into build/KIT/memory/
   lookup KIT CORNER DEVICE L GM_ID VDS VSB
         one table point by gm/ID (L in um, DEVICE nmos or pmos)
   help  this text
@@ -105,6 +109,10 @@ proc vitalnoise::main {argv} {
         }
         dac-worker {
             dac::worker $argv
+        }
+        memory {
+            if {[llength $argv] != 1} {error "memory takes one kit\n$usage"}
+            memory::main [lindex $argv 0]
         }
         lookup {
             if {[llength $argv] != 7} {error "lookup takes KIT CORNER DEVICE L GM_ID VDS VSB\n$usage"}

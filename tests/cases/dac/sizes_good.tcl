@@ -21,4 +21,6 @@ array set trim {
     trim_range               0.0255
     trim_range_corner        sf_lv_cold
     trim_dnl_msb_rms         2.5
+    trim_reference_spreads   {tt 0.04 ss_lv_cold 0.05 sf_lv_cold 0.05}
+    trim_gain                {tt {full 1.1 mid 1.05 top 1.15} ss_lv_cold {full 1.12 mid 1.07 top 1.17} sf_lv_cold {full 1.08 mid 1.04 top 1.12}}
 }
