@@ -16,7 +16,7 @@ TOOL       := bin/vitalnoise lib/vitalnoise/vitalnoise.tcl lib/vitalnoise/ngspic
 SIZER      := $(TOOL) lib/vitalnoise/lookup.tcl lib/vitalnoise/size.tcl lib/vitalnoise/trim.tcl
 DOC_PYTHON ?= /usr/bin/python3
 
-.PHONY: all tables size cells check dac layouts extracted test docs benchmark clean
+.PHONY: all tables size cells check dac memory layouts extracted test docs benchmark clean
 
 all: tables size layouts check
 
@@ -57,6 +57,11 @@ check: $(BUILD)/sizes.tcl
 # writes its results before it fails on a figure outside its limit.
 dac: $(BUILD)/sizes.tcl
 	bin/vitalnoise dac sky130
+
+# Memory of the trim at every code of both signs and every corner, on the
+# extracted cells. Outside make test: it takes about 48 bisection pairs.
+memory: extracted
+	bin/vitalnoise memory sky130
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -100,6 +105,8 @@ docs: tables size dac
 	$(DOC_PYTHON) doc/plot_sizing.py sky130
 	cp $(BUILD)/sizing/tables.rst doc/sky130/sizing_tables.rst
 	cp $(BUILD)/dac/trim_dac.rst doc/sky130/trim_dac.rst
+	@test -f $(BUILD)/memory/memory.rst || { echo "make docs: $(BUILD)/memory/memory.rst is missing; make memory writes it"; exit 1; }
+	cp $(BUILD)/memory/memory.rst doc/sky130/trim_memory.rst
 	$(DOC_PYTHON) doc/plot_noise.py sky130 build/tests/sources/slope/run/p1.tsv
 
 clean:

@@ -243,3 +243,166 @@ lists them with the tests that cover each.
        the measured bit currents of 16 mismatch samples of vn_trim (doc/sky130/trim.rst, Sec. 3.4);
        the trim bench, which does this for every yield sample, is pending.
 
+
+5 Findings of the fourth review
+-------------------------------
+
+After the trim had landed, the drawn cells were worked once more by a reviewer who had no part in them,
+beside a random draw of small faults. Table 5 lists the findings that the trim DAC without memory
+answers; the others (the source's area, the CI budget, the decision bench's stimulus and listed misses
+that hide their size) belong to later work and stand in signoff/pending.
+
+.. list-table:: Table 5. Findings of the fourth review answered by the trim DAC without memory
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - M1
+     - The trim DAC gave the latch a memory of its past decisions.
+     - At ss_lv_cold with TS high the balancing input moved 75.1 uV after one forced prior at code
+       16 and 721 uV at code 255; the fed shunts left saturation when the output rose to the tail
+       node.
+     - high
+     - NMOS sign switches hold the bus S near the reset level, and diodes between S and SX clamp the
+       rising bus one Vgs over the falling one; the keepers are gone (doc/sky130/trim.rst,
+       Sec. 3.1). The memory at codes 0 to 128 is a few microvolts; at full scale it is still over
+       50 uV at some corners (Table 6, W1).
+     - tests/offset.test offset-4 (exists): full scale of both signs at ss_lv_cold, tt_lv and
+       ff_hv_hot and codes 16 and 128 at ss_lv_cold after six priors forced at the balance
+       +-5 mV, on the extracted cells. ``make memory`` (exists) runs every code of 0, 16, 128
+       and 255, both signs, at every corner. Misses are rows of signoff/pending with their figures.
+   * - M2
+     - The trim acts more strongly on a deciding latch than I/gm at the reset point says.
+     - Code 255 bisected at 30.42 mV against 27.94 mV at ss_lv_cold; the working LSB was 0.23 to
+       0.25 sigma_n where 0.2 was sized.
+     - medium
+     - The sizer bisects the balancing input at the MSB and at full scale at every corner and sizes
+       the range with the full-scale gain and the LSB, W and D with the gain of the codes above the
+       MSB, where a code step is largest (doc/sky130/sizing.rst, Sec. 4).
+     - ``bin/vitalnoise dac sky130`` (exists) bisects the MSB at every corner and holds it within
+       3 % of the sizer's MSB gain times the static current; tests/dac.test dac-10.* hold the band
+       at its edges, and dac-10.3 shows that a gain taken as one fails.
+   * - F3
+     - No test held the trim loop's window thresholds at their edges.
+     - A fault that moved the upper edge of the dead band up by one count (W 127, D 12) passed every
+       test.
+     - low
+     - Directed tests of each edge and one count past it, on both sides and in both signs.
+     - tests/rtl.test rtl-10.* with tests/rtl/tb_threshold.v (exist), and the [[fault]]
+       dead_band_edge of signoff/source_sky130.toml, whose patch moves the upper edge by one count.
+
+6 Findings of the reviews of the trim DAC without memory
+--------------------------------------------------------
+
+Before the new vn_trim was drawn, a reviewer who had no part in it got the specification and the
+changed DAC plan with its netlists and worked concrete cases with short ngspice runs on the
+schematic. That plan clamped S and SX to VSS. Its findings (V1 to V4) changed the clamps, the sizing
+of the sign switches and the memory bench, and the revised plan went to a second reviewer (W1 to W6),
+whose review ran while the generator was being changed. Table 6 lists both with what was done.
+
+.. list-table:: Table 6. Findings of the reviews of the trim DAC without memory
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - V1
+     - With clamps to VSS the balancing input still depended on earlier decisions at full scale.
+     - Code 255, six priors: 221.7 uV at ss_lv_hot, 190.4 uV at ff_hv_hot, 122.1 uV at tt; the fed
+       drains followed S and the ladder nodes held the change of the shunts' currents for
+       microseconds.
+     - high
+     - The clamps became diodes between S and SX, 8 um / 0.15 um, which bound the rising bus one Vgs
+       over the falling one; on the schematic the full-scale memory fell to 36 uV to 59 uV.
+     - tests/offset.test offset-4 and ``make memory`` (exist). W1 stands for what remains.
+   * - V2
+     - The ladder and drain nodes did not settle within the reset phase.
+     - Code 255 at ss_lv_hot: N2 486 uV from its settled value at release after high priors,
+       a time constant near 0.9 us.
+     - high
+     - As V1.
+     - As V1; W2 stands for what remains.
+   * - V3
+     - The memory bench of the plan forced its priors at +-5 mV from zero, which does not force
+       opposite decisions at code 255.
+     - At tt all six priors decided high with the prior at -5 mV; the plan's 6.8 uV at ss_lv_hot
+       was 292 uV with opposite priors.
+     - medium
+     - benches/trim_balance.sp forces the priors at the bisection window's centre +-5 mV and fails
+       when a prior decides otherwise; the centre comes from the sizer's gain.
+     - tests/offset.test offset-5.* (exist) hold the shift's limit, its sign, a garbled balance
+       and a balance outside its window; the bench's check of the priors runs in every bisection.
+   * - V4
+     - The ladder kept from the drawn cell steps back at 127 to 128 at the hot corners.
+     - Static DNL at 127 to 128: -3.26 LSB (tt), -6.55 LSB (ss_lv_hot), -5.33 LSB (ff_hv_hot).
+     - medium
+     - Not changed: the shunts are corrected at ss_lv_cold, and the hot corners overlap. W3 stands
+       for it.
+     - ``bin/vitalnoise dac sky130`` Table 4 gives the worst DNL of every corner.
+   * - W1
+     - The memory at full scale exceeds 50 uV at some corners and grows with the number of priors.
+     - Schematic, code 255: 58.6 uV at sf_lv_cold and 57.6 uV at ff_hv_hot after six priors, 65.4 uV
+       at ff_hv_hot after twelve. When the fed output is low, S follows it down, and the drains of
+       the lower bits follow S (D0 from 0.366 V to 0.621 V at ff_hv_hot).
+     - high
+     - Open. Bit switches biased as cascodes from a fixed gate level of 0.1 V and 0.2 V, and longer
+       bit switches, were run and made the cold corners worse (354 uV at sf_lv_cold); stronger
+       clamps gave the figures above.
+     - offset-4 and ``make memory`` list each miss in signoff/pending with its figure.
+   * - W2
+     - The ladder and drain nodes do not settle within the reset phase.
+     - Code 255, six priors: N3 0.104 mV from its settled value at release at ff_hv_hot, time
+       constant 0.93 us.
+     - high
+     - Open, the same cause as W1.
+     - signoff/pending vitalnoise:review:trim:W2.
+   * - W3
+     - The bit weights are not binary at the hot corners, and the balance steps backwards at 127 to
+       128 and 63 to 64.
+     - Balance of the first decision at 127 to 128: -7.9 LSB at ss_lv_hot, -12.1 LSB at ff_hv_hot;
+       with every shunt drain held at one voltage, bit 7 less bits 0 to 6 is +2.6 LSB at sf_lv_cold
+       and -5.9 LSB at ss_lv_hot, so widths set at one corner cannot hold it.
+     - medium
+     - Open. A sign-only search bears an overlap; a tracking step across it moves the trim
+       backwards by a few LSB.
+     - signoff/pending vitalnoise:review:trim:W3.
+   * - W4
+     - After a code change the first decision has not settled.
+     - 128 to 127 at ss_lv_hot after low priors: 49.8 uV off the steady balance.
+     - medium
+     - Open, the same cause as W1.
+     - signoff/pending vitalnoise:review:trim:W4.
+   * - W5
+     - The sign switch's drop at full scale in reset is larger than the sizer's rule allows.
+     - ss_lv_cold, code 255: 45.4 mV between S and OUTP against 19.9 mV from the tables (one
+       thermal voltage is 20.1 mV); the output sits 33 mV over the predicted reset level there.
+     - low
+     - Open. The clamps stay off (92 mV across them, 8 aA), and the memory at ss_lv_cold did not
+       change between 8 um and 12 um switches (40.3 uV and 38.8 uV on the schematic).
+     - signoff/pending vitalnoise:review:trim:W5.
+   * - W6
+     - The sign switch does not cut off at 1.5 V when its output is high, so the latch's high-side
+       current flows through the switches and a clamp into the low output.
+     - The decided difference falls from 0.88 V to 0.49 V at ff_hv_hot and from 1.14 V to 0.70 V at
+       ss_lv_cold; 3.4 uA flows through MQP at ss_lv_cold.
+     - low
+     - The description in doc/sky130/trim.rst was corrected; 0.49 V stays over the decision bench's
+       0.3 V. The readout (plan Sec. 3.1) must resolve it.
+     - The decision bench's resolving level; the readout's issue holds its switching level.
+
+The reviews also ran, and found to close: the headroom of MR, MC and the shunts at ss_lv_cold and
+sf_lv_cold at full scale (least margins 87 mV, 23 mV and 157 mV at ss_lv_cold; MC's least is 13 mV
+at ss_lv_hot), the leakage at 85 C (at most 0.003 LSB into an output at code 0; bit 0 is 0.91 LSB
+at ss_lv_hot with and without junction areas, its shortfall being W3), the range (30.77 mV against
+28.05 mV at sf_lv_cold), the decision time with the trim attached (at most 24.5 ns at ff_hv_hot),
+the supply current at tt (7.17 uA with the trim), TS changes (within 0.9 uV) and the memory at
+codes 0, 16 and 128 at every corner (at most 13.2 uV after twelve priors).

@@ -130,6 +130,30 @@ Table S7 gives the passes. The split moves with temperature: the MSB step of a D
 2.1 LSB at the MSB at ss_lv_cold, while the correction at the coldest trimmed corner leaves the hot
 corners with an overlap, which a sign-only search bears.
 
+The trim acts more strongly in a deciding latch than its current over the pair gm at the reset point
+says, and the excess grows with the code, because the pair's transfer compresses at tens of
+millivolts. The sizer therefore sizes in two passes. The first takes the gains as one and writes a
+netlist; at every corner the bits are measured into OUTP in reset and the balancing input is bisected
+in the deciding latch (benches/trim_balance.sp, one forced prior, TS high) at the MSB alone and at
+full scale. The gain of each is its balance over its current divided by the predicted pair gm, and the
+top gain is that of the codes between them, where one code step is largest. The second pass sizes the
+range with the full-scale gain and holds the top LSB to sigma_n, taking the least sigma_n of the
+corners of the yield row (tt_lv and ss_lv_cold) referred to the range corner's mean LSB; W and D follow
+from that LSB. Table S8 gives both passes' gains: 1.07 to 1.10 at full scale and 1.09 to 1.16 at the
+top for the emitted netlist, so the top LSB comes to 0.22 to 0.25 sigma_n (Table S6). The range also
+takes two sigmas of the reference copy's current spread, MR against MP1 (4.1 % to 5.7 % over the
+corners from the kit's matching constant), since that spread moves every sample's full scale.
+
+The sign switches are NMOS, sized so that the drop at full scale in reset is at most one thermal
+voltage at every corner with the gate at VDD and the source at the predicted reset level; ss_lv_cold,
+with 0.8 V of gate drive over 0.7 V of source-body bias, sets 7 um. A switch near saturation would act
+as a follower and leave the bus a node of high impedance. The tables read at the predicted reset
+level underestimate the drop at ss_lv_cold, where the simulated drop is 45.4 mV (review W5 of
+doc/design_review.rst). The clamps between S and SX are a design
+input of 8 um / 0.15 um: stronger clamps hold the rising bus lower, which lowered the full-scale memory
+from 40 uV to 106 uV with 1 um / 0.5 um to 36 uV to 56 uV on the schematic, and clamps of 16 um gained
+little more. Table S9 gives each corner's switch drop and clamp Vgs.
+
 5 Check
 -------
 

@@ -41,10 +41,15 @@ Table 1 lists the ports of rtl/trim_search.v.
 2 Loop parameters
 -----------------
 
-The sizer (doc/sky130/sizing.rst, Sec. 4 and Table S5) sets 8 magnitude bits, W = 127 and D = 12, for
-an LSB of 0.2 sigma_n at the range-critical corner. The Icarus tests of tests/rtl.test run the loop at
-these values (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a run of
-``tclsh tests/all.tcl -file rtl.test`` on 2026-12-22. A miss is a residual over 0.4 sigma_n.
+The sizer (doc/sky130/sizing.rst, Sec. 4 and Tables S5 and S6) sets 8 magnitude bits, W = 127 and
+D = 13. It sizes them with the LSB that the deciding latch sees at the top of the range, 0.22 to
+0.25 sigma_n over the corners, larger than the current over the pair gm at the reset point because
+the pair's transfer compresses there. The Icarus tests of tests/rtl.test run the loop at these values
+with an LSB of 0.23 sigma_n (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a run of
+``tclsh tests/all.tcl -file rtl.test`` on 2026-12-23. A miss is a residual over 0.4 sigma_n.
+Directed tests hold the window's thresholds (rtl-10.*): with W = 127 and D = 13 a window of 51 to 76
+ones holds the code, and one count past either edge steps it, toward TS low above the band and toward
+TS high below it, in both signs.
 
 .. list-table:: Table 2. Miss rates of the loop with the behavioural comparator
    :header-rows: 1
@@ -55,19 +60,19 @@ these values (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a r
      - After 10 tracking windows
    * - binary DAC, offsets across the range (rtl-3.1)
      - 500
-     - 1.00 %
+     - 1.60 %
      - 0 %
    * - MSB 1.5 LSB over binary (rtl-7.1)
      - 150
-     - 0.67 %
+     - 1.33 %
      - 0 %
    * - offsets inside that gap (rtl-7.2)
      - 20
-     - 15 %
+     - 25 %
      - 5 %
 
 A ramp of the offset of half an LSB a window is followed (rtl-5.1). A ramp of 0.3 sigma_n a window,
-1.5 LSB at this LSB, outruns the loop's slew of one LSB a window and leaves 2.16 sigma_n after 20
+1.3 LSB at this LSB, outruns the loop's slew of one LSB a window and leaves 1.58 sigma_n after 20
 windows (rtl-5.5); signoff/pending lists it. A DAC with a gap of 1.5 LSB at the MSB leaves one of the
 20 offsets placed inside the gap outside 0.4 sigma_n after 10 tracking windows (rtl-7.2); the sizer
 counts such gaps in the miss rate of Table S5 with 40 tracking windows. The one-window error of the behavioural comparator agrees
@@ -82,14 +87,27 @@ with the closed-form binomial value (rtl-4.2: 0.3225 against 0.3262 at 0.05 sigm
 vn_trim is a PMOS M-2M current-division ladder of 8 bits with every gate at VSS. A copy of the
 reference mirror (gate VBP) and its cascode (gate VBC) feeds the top node N7 with 256 LSB. Node k
 feeds bit k through its shunt MSk and node k-1 through two units in parallel (MAka, MAkb); node 0
-feeds the termination MT, which is dumped. Bit k goes to the bus S when T<k> is high and to the dump
-bus SD when it is low, and S goes to OUTP when TS is high and to OUTM when it is low. SD reaches VSS
-through MQD, a device like a sign switch that is always on, so that a shunt's drain sits near the same
-voltage on either path. The bus SX holds switches that are always off and copies the capacitance of
-S, and the output that S does not feed is joined to SX, so that both outputs carry the same load
-whatever TS is. The keepers MKS and MKX, copies of the mirror at about 0.4 uA each, feed S and SX,
-one into either output. Inverters inside the cell give the complements of T<k> and TS. The netlist
-has 76 devices and is written by ``bin/vitalnoise size sky130``.
+feeds the termination MT, which is dumped. Bit k goes through a PMOS switch to the bus S when T<k> is
+high and to the dump bus SD when it is low; SD reaches VSS through the PMOS diode MQD. The NMOS sign
+switches MQP and MQM, their gates at VDD when on, join S to OUTP when TS is high and to OUTM when it
+is low. The bus SX holds eight switches that are always off and joins the other output through the
+NMOS switches MXP and MXM, so that both outputs carry the same load whatever TS is. The NMOS diodes
+MLS (gate and drain on S, source on SX) and MLX (the reverse) clamp the buses against each other.
+Inverters inside the cell give the complements of T<k> and TS. The netlist has 76 devices and is
+written by ``bin/vitalnoise size sky130``.
+
+In reset the sign switch is in triode and holds S near the output at the reset level, 0.56 V to
+0.72 V over the corners, well under the ladder's lowest node (0.92 V at ss_lv_hot, 1.13 V at
+ss_lv_cold). SX sits at the other output, and the clamps are off. When the fed output rises in a
+decision, the other output falls and takes SX down; MLS then holds S one Vgs over SX (0.5 V to 0.68 V
+with the full scale and half the tail current, Table S9 of doc/sky130/sizing_tables.rst). At 1.5 V
+the sign switch cuts off only in part, and at the higher supplies not at all: the latch's high-side
+current then flows through MQP, MLS and MXM into the low output, which holds the high output near S.
+The decided difference falls from 0.88 V to 0.49 V at ff_hv_hot and from 1.14 V to 0.70 V at
+ss_lv_cold (code 0, review W6 of doc/design_review.rst), still over the 0.3 V at which the decision
+bench resolves. When the fed output falls, S follows it down through the switch. Either way the fed
+shunts keep at least 157 mV of saturation margin at full scale (ss_lv_cold), and the upper bit
+switches work as cascodes for their shunts whenever S lies under their drains.
 
 Table 3 lists the pins.
 
@@ -121,49 +139,46 @@ moves with temperature, so the hot corners are left with an MSB step below one L
 which a sign-only search bears, and the cold corners with none of the gap that a correction at a
 warmer corner leaves there.
 
-Without SX the bus S alone, joined to one output, offset the latch by +0.226 mV (TS low) and
--0.231 mV (TS high) at tt with the code at zero, a step of 0.46 mV (about 3 LSB) where the sign
-changes (a probe run of 2026-12-22 on the schematic before the keepers were added). With the
-keepers, a cell without SX and its keeper offsets the latch beyond 5 mV (tests/offset.test,
-offset-3.4, on the schematic). The cell with SX is held within 50 uV at code zero in either sign
-on the extracted netlist (offset-3).
+Without SX and the clamps, the bus S joined to one output alone offsets the latch by 774 uV
+(TS high) and 1133 uV (TS low) at tt with the code at zero (tests/offset.test, offset-3.4, on the
+schematic). With SX the drawn cell is held within 50 uV at code zero in either sign on the extracted
+netlist (offset-3). Because the NMOS switch joins its bus to the output with a low resistance, the
+capacitances of S and SX must match closely; the layout draws them as images of each other
+(Sec. 3.1, layout).
 
-A bus follows its output down when the latch decides low, and the next release finds it still
-recharging from that output. On the first extracted cell, without keepers and with switches of
-2 um and 4 um, the balancing input of a decision moved by 2.2 mV at code zero and by 2.9 mV at
-code 16 between a previous decision forced high and one forced low at tt (benches/trim_memory.sp,
-tests/offset.test, offset-4), where the latch alone moves by nothing. At P1 near one half such a
-memory gives a lag-1 autocorrelation of about 0.4 times the shift over sigma_n, so the shift is held
-within 50 uV like the static offset. The keepers recharge the buses within the reset phase, and the
-narrow switches (0.42 um and 1 um) keep the buses small. On a copy of that extracted netlist with
-ideal 0.2 uA keepers and the narrow switches the shift was 46 uV at code zero and 98 uV at code 16;
-with 0.4 uA at code 16 it was 21 uV (probe runs of 2026-12-22, not kept).
+A node of the trim that follows an output through a decision and has not recovered at the next
+release shifts the balance toward repeating the bit. At P1 near one half such a memory gives a
+lag-1 autocorrelation of about 0.4 times the shift over sigma_n, so the shift between six priors
+forced high and six forced low is held within 50 uV like the static offset. benches/trim_balance.sp
+measures it: it forces the priors at the predicted balance +-5 mV, checks that each prior decided
+the way it was forced, and bisects the balance of the seventh decision; the balance after low
+priors is bisected within +-150 uV of that after high ones. The drawn cell of main 4f7e2cf, with
+PMOS sign switches and keepers, moved by 721 uV at code 255 at ss_lv_cold after one prior (fourth
+review, M1), because S and the fed drains followed the rising output to the tail node and the
+ladder's nodes, about 1 pF at a few nA, took microseconds to recover. Clamps from S and SX to VSS,
+the first changed plan, still left 76 uV to 222 uV at full scale (review V1), and took 8 % to 11 %
+of the full scale at ss_lv_cold through the switch's drop.
 
-Table 3a gives the shift of the drawn cell with the 12 um keepers (tests/offset.test, offset-4, on
-the extracted netlists, run on 2026-12-23).
+Table 3a gives the memory of the drawn cell on the extracted latch, bias and trim for the cases that
+``make test`` runs (tests/offset.test, offset-4). The full table of every code of 0, 16, 128 and
+255 in both signs at every corner is written by ``make memory`` (``bin/vitalnoise memory sky130``)
+and is given in Table 3b.
 
-.. list-table:: Table 3a. Memory of the previous decision, extracted latch, bias and trim
-   :header-rows: 1
+.. include:: trim_memory_ci.rst
 
-   * - Code
-     - tt (uV)
-     - ss_lv_cold (uV)
-   * - 0, TS low
-     - 0.0
-     - 0.0
-   * - 16, TS high
-     - 19.5
-     - 77.5
+At codes 0 to 128 the memory is a few microvolts. At full scale it still exceeds 50 uV at some
+corners, and each such case is a row of signoff/pending with its figure. Probes of the nodes at
+release show where it is held: the ladder nodes differ by up to about 0.2 mV between the two
+histories, driven by the drains of the lower bits, which follow S between the two decided states.
+With the fed output high S sits one clamp Vgs over the falling bus; with it low, S follows the output
+down and the lower drains with it (D0 from 0.366 V to 0.621 V at ff_hv_hot, review W1). Biasing the
+bit switches from a fixed gate level of 0.1 V or 0.2 V, so that they cascode their shunts in both
+states, and lengthening them, took the cold corners' shunts toward the edge of saturation and made
+the memory worse there (354 uV at sf_lv_cold); stronger clamps brought it from 40 uV to 106 uV
+(1 um / 0.5 um) to 33 uV to 56 uV (8 um / 0.15 um and more) on the schematic. These were probe runs
+on edited copies of the schematic with the same bench and were not kept.
 
-The case at code 16 and ss_lv_cold misses the 50 uV and is listed in signoff/pending. It is a
-property of the circuit, not of the wiring: the schematic gives 75.1 uV, and the extracted cell with
-every wiring capacitor removed 75.7 uV. A larger keeper current makes it worse at ss_lv_cold
-(61.6 uV with keepers of 6.4 um, 101 uV with 20 um) while it makes tt better, so no keeper size
-meets both corners. These four figures are probe runs of 2026-12-23 on edited copies of the
-netlists with the same bench, which were not kept. When the selected output rises during a decision, the bus S and the drain of
-each fed bit follow it up and the fed shunts leave saturation; the likely cause is the ladder's
-large node capacitance settling after that, which is not separated yet. The lag-1 autocorrelation
-that 77.5 uV gives at P1 near one half is about 0.055, over the 0.05 of the stretch row.
+.. include:: trim_memory.rst
 
 The layout (layout/sky130/vn_trim.tcl) places the ladder units in two rows of 16 um height, each
 row the other turned by 180 degrees about the array centre, so that the two units of every series

@@ -17,13 +17,23 @@
 # runs on metal2 tracks over the rows and metal3 risers join the two rows.
 # The reference and its cascode fill row B under the stacked shunts.
 #
-# Everything on the buses S and SX sits at the right end. The keepers
-# stand side by side across the channel, MKS then MKX, with the sign
-# switches above (MQP, MXP) and below (MQM, MXM) as mirror images about
-# y = 0, so that S and SX are two equal vertical lines one keeper pitch
-# apart. The bit slices follow, one at the height of each D track, with
-# the dump device and the TS inverter on the channel and the inverter NMOS
-# in a P+ ring outside the well.
+# Everything on the buses S and SX sits at the right end. The bit slices
+# follow the array, one at the height of each D track, with the dump
+# device and the TS inverter on the channel and the inverter NMOS in a P+
+# ring outside the well. The NMOS sign switches and clamps stand in a
+# second P+ ring beyond it. MQP and MXP share their OUTP column above the
+# channel and MQM and MXM are their image below, with S and SX as two
+# vertical lines through both rows. MLS and MLX lie between the rows, each
+# the other turned by 180 degrees about the output column with S and SX
+# exchanged.
+#
+# A sign switch joins its whole bus to an output, so SX must carry the
+# wiring capacitance of S. The S riser crosses the D tracks and faces the N
+# track ends. That coupling is kept on S alone, because it shortens the
+# memory of the trim at full scale and the same coupling on SX lengthens
+# it. SX takes its share from static nets instead. Its jumper starts at
+# the S riser, as the S jumper does, and its riser is wider and runs on
+# past the slices towards the N+ ring.
 
 set u_w     $trim(trim_unit_w)
 set u_l     $trim(trim_unit_l)
@@ -32,6 +42,10 @@ set sw_w    $trim(trim_switch_w)
 set sw_l    $trim(trim_switch_l)
 set q_w     $trim(trim_sign_w)
 set q_l     $trim(trim_sign_l)
+set clamp_w $trim(trim_clamp_w)
+set clamp_l $trim(trim_clamp_l)
+set dump_w  $trim(trim_dump_w)
+set dump_l  $trim(trim_dump_l)
 set i_wn    $trim(trim_inverter_wn)
 set i_wp    $trim(trim_inverter_wp)
 set i_l     $trim(trim_inverter_l)
@@ -39,15 +53,13 @@ set r_w     $trim(trim_reference_finger_w)
 set r_l     $sizes(bias.mirror_l)
 set c_w     $sizes(bias.cascode_finger_w)
 set c_l     $sizes(bias.cascode_l)
-set k_w     $trim(trim_keeper_w)
-set k_l     $trim(trim_keeper_l)
 
 # Tracks lie within the unit's height; a narrower shunt reaches its tracks
 # on metal1 above its diffusion.
 set w_max   [tcl::mathfunc::max $u_w {*}$s_ws]
-if {$u_w < 15.0 || $sw_w > 0.5 || $q_w > 1.0} {
+if {$u_w < 15.0 || $sw_w > 0.5 || $dump_w > 1.0 || $dump_l != 0.15} {
     error "the trim floorplan needs units of 15 um or more, bit switches of 0.5 um\
-        or less and sign switches of 1 um or less"
+        or less and a dump device of 1 um or less at 0.15 um"
 }
 
 # rows: each island is net, device, net [, device, net]; the stack holds
@@ -80,7 +92,7 @@ set row_b {
 set d_l     2.0                           ;# dummy gate length
 set gap     0.27                          ;# diffusion between islands
 set ch      0.95                          ;# half the channel
-set edge    0.30                          ;# diffusion to guard ring
+set edge    0.29                          ;# diffusion to guard ring
 set ring_y  [expr {$ch + $w_max + $edge}] ;# inner edge of the N+ ring, y
 
 # bit slices at the right: bits 7 5 3 1 over row A, 6 4 2 0 over row B,
@@ -291,70 +303,56 @@ vn::placed [expr {2 * $xc}] [expr {-$ch}] -1 -1 {ladder_row B [expr {-$row_half 
 # Right end
 # ---------------------------------------------------------------------------
 
-if {$k_l < 1.6} {error "the keeper columns need a keeper length of 1.6 um or more"}
-
-set k_wd    [expr {2 * $vn::sd + $k_l}]    ;# keeper island
-set x_k     [expr {$row_half + 0.30}]      ;# left edge of MKS
-set x_kx    [expr {$x_k + $k_wd + $gap}]   ;# left edge of MKX
-set xs0     [expr {$x_kx + $k_wd + 0.27}]  ;# left edge of the bit slices
+set xs0     [expr {$row_half + 0.30}]      ;# left edge of the bit slices
 set xi      1.80                           ;# SX dummy and inverter PMOS
 set xn      5.44                           ;# inverter NMOS
 set n_ring  [expr {$xs0 + 4.44}]           ;# outer right edge of the N+ ring
 set p_ring1 [expr {$n_ring + 0.36}]
-set p_ring2 [expr {$xs0 + 6.95}]
+set p_ring2 [expr {$xs0 + 6.95}]           ;# side shared by the two P+ rings
 set n_left  [expr {-$row_half - $edge - $vn::ring_w}]  ;# outer left edge
 set x_span  [expr {$row_half + 0.10}]      ;# N tracks reach +-x_span
+set ring_top [expr {$ring_y + $vn::ring_w}]
+set cell_y  [expr {$ring_top + 0.18}]
+set p_inner [expr {$cell_y - 0.125 - $vn::ring_w}]  ;# inner edge of the P+ rings, y
 
-set x_vbp   [expr {$x_k + $vn::sd + $k_l / 2}]   ;# MKS gate, VBP risers
-set x_tsr   [expr {$x_kx + 1.26}]          ;# TS riser
-set x_tsbr  [expr {$x_kx + 2.06}]          ;# TSB riser
 set x_s     [expr {$xs0 + 0.18}]           ;# S riser of the slices
 set x_sd    [expr {$xs0 + 1.20}]           ;# SD riser
 set x_sx    [expr {$xs0 + $xi + 0.18}]     ;# SX riser
+set sx_w    0.60                           ;# SX riser width, grown away from SD
+set sx_past 3.325                          ;# SX riser past its end vias
+set x_tsr   [expr {$p_ring2 - 0.17}]       ;# TS riser, over the shared side
+set x_tsbr  [expr {$x_tsr + 0.70}]         ;# TSB riser
 set y_ts    [row_y A $track(A,TS)]
 set y_sd    [row_y A $track(A,SD)]
-set y_sj    -1.0                           ;# S jumper to the slices
-set y_xj    -1.6                           ;# SX jumper
+set y_jump  2.60                           ;# S jumper; SX at -y_jump
 set y_md    -2.75                          ;# bottom of the dump device
-set y_vb    [expr {$ring_y - 0.30}]        ;# VBP line over the bottom ring
 
-# Metal2 that crosses the keeper columns, taken on both sides of y = 0 so
-# that the upper and lower sign switches find places that mirror
-set kc_used [list 0.0 $y_ts $y_tsb $y_sd $y_sj $y_xj]
-foreach row {A B} {
-    foreach k {0 1 2 3 4 5 6 7} {
-        if {[info exists track($row,D$k)]} {lappend kc_used [row_y $row $track($row,D$k)]}
-    }
+# Sign rows across x: S line, output column, SX line. The clamps reach one
+# column past the S line below the channel and past the SX line above it.
+set clamp_pitch [expr {$vn::sd + $clamp_l}]
+set x_q         [expr {$p_ring2 + $edge + $clamp_pitch}]  ;# left edge of the sign rows
+set line_s      [expr {$x_q + $vn::sd / 2}]
+set column_out  [expr {$line_s + $vn::sd + $q_l}]
+set line_sx     [expr {$column_out + $vn::sd + $q_l}]
+set q_ring      [expr {$line_sx + $clamp_pitch + $vn::sd / 2 + $edge + $vn::ring_w}]  ;# outer right edge
+
+# and along y: clamps from y_c0 out, sign rows from y_b to y_t, their
+# heads 1.12 um past y_t
+set y_c0    0.70
+set y_b     [expr {$y_c0 + $clamp_w / 2 + 0.50}]
+set y_t     [expr {$y_b + $q_w}]
+
+if {$clamp_l > $vn::sd + 2 * $q_l} {
+    error "a clamp length of $clamp_l um does not fit between the S and SX lines"
 }
-set kc_sym [concat $kc_used [lmap y $kc_used {expr {-$y}}]]
-
-proc kc_clear {ys} {
-    global kc_sym
-    foreach y $ys {
-        foreach u $kc_sym {
-            if {abs($u - $y) < 0.499} {return 0}
-        }
-    }
-    return 1
+if {$y_c0 + $clamp_w / 2 < $y_jump + 0.30} {
+    error "clamps of $clamp_w um are too narrow for the S and SX jumpers;\
+        the floorplan needs [expr {2 * ($y_jump + 0.30 - $y_c0)}] um or more"
 }
-
-# VBP via over the keeper gate, moved in from the strap to a free place
-set y_kv [expr {$k_w / 2 + 0.415}]
-while {![kc_clear [list $y_kv]]} {
-    set y_kv [expr {$y_kv - 0.05}]
-    if {$y_kv < 1.0} {error "no place for the VBP via over the keepers"}
-}
-lappend kc_sym $y_kv [expr {-$y_kv}]
-
-# sign switch rows: output line, MX gate line and MQ gate line
-set y_q_in [expr {$k_w / 2 + 1.05}]
-while 1 {
-    set y_o   [expr {$y_q_in + $q_w / 2}]
-    set y_hd  [expr {$y_q_in + $q_w + 0.415}]
-    set y_hd2 [expr {$y_hd + 0.55}]
-    if {[kc_clear [list $y_o $y_hd $y_hd2]]} break
-    set y_q_in [expr {$y_q_in + 0.05}]
-    if {$y_hd2 > $ring_y - 0.8} {error "no place for the sign switches"}
+if {$y_t + 1.12 + $edge > $p_inner} {
+    error "sign switches of $q_w um beyond clamps of $clamp_w um need\
+        [format %.2f [expr {2 * ($y_t + 1.12 + $edge)}]] um inside the P+ ring,\
+        which is [format %.2f [expr {2 * $p_inner}]] um tall"
 }
 
 # Via2 with its metal2 stretched along y, for a via between two close columns
@@ -365,102 +363,90 @@ proc via2_tall {x y} {
 }
 
 # ---------------------------------------------------------------------------
-# Keepers
-# ---------------------------------------------------------------------------
-# Both drains on the left, the sources on the right. The gates are joined
-# by a poly strap above and below; each strap is contacted over MKS and
-# carries a VBP riser out to the ring, the lower one on to the reference.
-# The upper riser ends there, to give MQP and MXP the same neighbours as
-# MQM and MXM.
-
-foreach x [list $x_k $x_kx] {
-    vn::placed $x [expr {-$k_w / 2}] 1 1 {
-        set r [vn::row p 0 $k_w $k_l 1]
-        foreach c [dict get $r column] {
-            vn::mcon_strip $c 0.08 [expr {$k_w - 0.08}]
-        }
-    }
-}
-
-proc keeper_strap {} {
-    global k_w k_l x_k x_kx x_vbp y_kv y_vb
-    set t  [expr {$k_w / 2 + 0.25}]
-    set yc [expr {$t + 0.165}]
-    vn::rect poly [expr {$x_k + $vn::sd}] $t [expr {$x_kx + $vn::sd + $k_l}] [expr {$t + 0.33}]
-    foreach x [list $x_k $x_kx] {
-        vn::rect poly [expr {$x + $vn::sd}] [expr {$k_w / 2}] [expr {$x + $vn::sd + $k_l}] $t
-    }
-    vn::crect pc $x_vbp $yc $vn::cont
-    vn::rect li [expr {$x_vbp - 0.095}] $t [expr {$x_vbp + 0.095}] [expr {$t + 0.33}]
-    mcon $x_vbp $yc
-    wire1 $x_vbp $yc $x_vbp $y_kv
-    vn::via1 $x_vbp $y_kv
-    vn::via2 $x_vbp $y_kv
-    vn::riser $x_vbp [expr {$y_kv - 0.17}] [expr {$y_vb + 0.17}]
-}
-
-keeper_strap
-vn::placed 0 0 1 -1 {keeper_strap}
-
-# ---------------------------------------------------------------------------
 # Sign switches
 # ---------------------------------------------------------------------------
-# MQP over MKS and MXP over MKX, each with its bus column on the left and
-# the output on the right; MQM and MXM are their image below. The MX gate
-# leaves on the lower gate line, the MQ gate on the upper one, each to a
-# riser over MKX.
+# MQP and MXP on one diffusion, gates TS and TSB, with OUTP between them.
+# Both heads point away from the channel, the second one further out to
+# clear the first; each gate line runs left past both risers and takes a
+# via to its own. MQM and MXM are the image below with the gate nets
+# exchanged, which leaves the lines of both outputs alike.
 
-proc sign_pair {mq_to mx_to} {
-    global q_w q_l x_k x_kx y_q_in y_o y_hd y_hd2
-    foreach x [list $x_k $x_kx] {
-        vn::placed $x $y_q_in 1 1 {
-            vn::row p 0 $q_w $q_l 1
-            vn::gate_head 0.435 $q_l $q_w 1
-            mcon 0.435 [expr {$q_w + 0.415}]
-            vn::mcon_strip 0.18 0.08 [expr {$q_w - 0.08}]
-            vn::mcon_strip 0.69 0.08 [expr {$q_w - 0.08}]
-            vn::via1 0.69 [expr {$q_w / 2}]
+proc sign_row {to0 to1} {
+    global q_w q_l x_q y_b x_tsr
+    vn::placed 0 $y_b 1 1 {
+        set r [vn::row n $x_q $q_w $q_l 2]
+        foreach cx [dict get $r column] {
+            vn::mcon_strip $cx 0.08 [expr {$q_w - 0.08}]
         }
+        lassign [dict get $r gate] g0 g1
+        vn::rect poly [expr {$g1 - $q_l / 2}] $q_w [expr {$g1 + $q_l / 2}] [expr {$q_w + 0.54}]
+        foreach g [list $g0 $g1] edge [list $q_w [expr {$q_w + 0.54}]] to [list $to0 $to1] {
+            set yc [vn::gate_head $g $q_l $edge 1]
+            mcon $g $yc
+            vn::via1 $g $yc
+            vn::track $yc [expr {$x_tsr - 0.225}] [expr {$g + 0.16}]
+            vn::via2 $to $yc
+        }
+        vn::via1 [lindex [dict get $r column] 1] [expr {$q_w / 2}]
     }
-    vn::track $y_o [expr {$x_k + 0.53}] [expr {$x_kx + 0.85}]
-
-    set xq [expr {$x_k + 0.435}]
-    wire1 $xq $y_hd $xq $y_hd2
-    vn::via1 $xq $y_hd2
-    vn::track $y_hd2 [expr {$xq - 0.16}] [expr {$mq_to + 0.225}]
-    vn::via2 $mq_to $y_hd2
-    set xx [expr {$x_kx + 0.435}]
-    vn::via1 $xx $y_hd
-    vn::track $y_hd [expr {$xx - 0.16}] [expr {$mx_to + 0.225}]
-    vn::via2 $mx_to $y_hd
 }
 
-sign_pair $x_tsbr $x_tsr
-vn::placed 0 0 1 -1 {sign_pair $x_tsr $x_tsbr}
+sign_row $x_tsr $x_tsbr
+vn::placed 0 0 1 -1 {sign_row $x_tsbr $x_tsr}
 
 foreach x [list $x_tsr $x_tsbr] {
-    vn::riser $x [expr {-$y_hd2 - 0.17}] [expr {$y_hd2 + 0.17}]
+    vn::riser $x [expr {-$y_t - 1.125}] [expr {$y_t + 1.125}]
 }
 
-# S and SX lines from MQM or MXM through the keeper drain to MQP or MXP,
-# and the source lines from ring to ring
-set y_q_out [expr {$y_q_in + $q_w - 0.02}]
-foreach x [list [expr {$x_k + 0.18}] [expr {$x_kx + 0.18}]] {
-    vn::rect metal1 [expr {$x - 0.115}] [expr {-$y_q_out}] [expr {$x + 0.115}] $y_q_out
-}
-foreach x [list [expr {$x_k + $k_wd - 0.18}] [expr {$x_kx + $k_wd - 0.18}]] {
-    vn::rect metal1 [expr {$x - 0.115}] [expr {-$ring_y}] [expr {$x + 0.115}] $ring_y
+# S and SX lines through both rows
+foreach x [list $line_s $line_sx] {
+    vn::rect metal1 [expr {$x - 0.115}] [expr {0.02 - $y_t}] [expr {$x + 0.115}] [expr {$y_t - 0.02}]
 }
 
-# Jumpers to the slice risers. The SX jumper runs on past its line to the
-# left by as much as the SX riser lies beyond the S riser, to give both
-# jumpers one length.
-vn::via1 [expr {$x_k + 0.18}] $y_sj
-vn::track $y_sj [expr {$x_k + 0.02}] [expr {$x_s + 0.225}]
-vn::via2 $x_s $y_sj
-vn::via1 [expr {$x_kx + 0.18}] $y_xj
-vn::track $y_xj [expr {$x_sx - ($x_s - $x_k - 0.18) - 0.16}] [expr {$x_sx + 0.225}]
-vn::via2 $x_sx $y_xj
+# ---------------------------------------------------------------------------
+# Clamps
+# ---------------------------------------------------------------------------
+# MLS sits above the channel with its middle column on the SX line and S
+# on its outer columns, in two fingers of half the width. Its gates are
+# strapped on the channel side and contacted under the S line. MLX is the
+# same drawing turned about the output column on the channel.
+
+proc clamp {} {
+    global clamp_w clamp_l clamp_pitch y_c0 line_s line_sx
+    set w [expr {$clamp_w / 2}]
+    set l $clamp_l
+    vn::placed 0 $y_c0 1 1 {
+        set r [vn::row n [expr {$line_sx - $clamp_pitch - $vn::sd / 2}] $w $l 2]
+        foreach cx [dict get $r column] {
+            vn::mcon_strip $cx 0.08 [expr {$w - 0.08}]
+        }
+        lassign [dict get $r gate] g0 g1
+        foreach g [list $g0 $g1] {
+            vn::rect poly [expr {$g - $l / 2}] -0.25 [expr {$g + $l / 2}] 0
+        }
+        vn::rect poly [expr {$line_s - 0.165}] -0.58 [expr {$g1 + $l / 2}] -0.25
+        vn::crect pc $line_s -0.415 $vn::cont
+        vn::rect li [expr {$line_s - 0.095}] -0.58 [expr {$line_s + 0.095}] -0.25
+        mcon $line_s -0.415
+        vn::rect metal1 [expr {$line_s - 0.115}] 0.02 [expr {$line_sx - $clamp_pitch + 0.115}] [expr {$w - 0.02}]
+    }
+}
+
+clamp
+vn::placed [expr {2 * $column_out}] 0 -1 -1 {clamp}
+
+# S and SX jumpers from the slice risers; each joins its line and the
+# clamp column beyond the other line
+vn::via2 $x_s $y_jump
+vn::track $y_jump [expr {$x_s - 0.225}] [expr {$line_sx + $clamp_pitch + 0.16}]
+foreach x [list $line_s [expr {$line_sx + $clamp_pitch}]] {
+    vn::via1 $x $y_jump
+}
+vn::via2 $x_sx [expr {-$y_jump}]
+vn::track [expr {-$y_jump}] [expr {$x_s - 0.225}] [expr {$line_sx + 0.16}]
+foreach x [list [expr {$line_s - $clamp_pitch}] $line_sx] {
+    vn::via1 $x [expr {-$y_jump}]
+}
 
 # ---------------------------------------------------------------------------
 # Bit slices
@@ -556,30 +542,31 @@ foreach k $slice_b {
     vn::placed $xs0 $y0 1 1 [list bit_slice $k]
 }
 
-# TS inverter on the channel: TS arrives on its line, TSB leaves on the
-# line to its riser
+# TS inverter on the channel, with TS and TSB on their lines on to the
+# risers of the sign switches
 set y_sign [expr {$y_ts - $sw_w - 0.415}]
 vn::placed $xs0 $y_sign 1 1 {inverter 0}
-vn::track $y_tsb [expr {$x_tsbr - 0.225}] [expr {$xs0 + $xi + 1.99}]
+vn::track $y_tsb [expr {$xs0 + $xn + 0.02}] [expr {$x_tsbr + 0.225}]
 vn::via2 $x_tsbr $y_tsb
-vn::track $y_ts [expr {$x_tsr - 0.225}] [expr {$xs0 + $xn + 0.595}]
+vn::track $y_ts [expr {$xs0 + $xi + 1.415}] [expr {$x_tsr + 0.225}]
 vn::via2 $x_tsr $y_ts
 vn::pin TS metal2 [expr {$xs0 + $xn + 0.1}] [expr {$y_ts - 0.16}] \
     [expr {$xs0 + $xn + 0.5}] [expr {$y_ts + 0.16}]
 
 # Dump device on the channel between the slices, its source on the SD
-# riser and its gate and drain up to the VSS line
+# riser and its gate and drain up to the VSS line. The source via sits
+# high on the diffusion to clear the SX jumper.
 vn::placed [expr {$xs0 + 0.51}] $y_md 1 1 {
-    vn::row p 0 $q_w $q_l 1
-    vn::gate_head 0.435 $q_l $q_w 1
-    mcon 0.435 [expr {$q_w + 0.415}]
-    vn::mcon_strip 0.18 0.08 [expr {$q_w - 0.08}]
-    vn::mcon_strip 0.69 0.08 [expr {$q_w - 0.08}]
-    vn::rect metal1 0.065 [expr {$q_w + 0.27}] 0.58 [expr {$q_w + 0.56}]
+    vn::row p 0 $dump_w $dump_l 1
+    vn::gate_head 0.435 $dump_l $dump_w 1
+    mcon 0.435 [expr {$dump_w + 0.415}]
+    vn::mcon_strip 0.18 0.08 [expr {$dump_w - 0.08}]
+    vn::mcon_strip 0.69 0.08 [expr {$dump_w - 0.08}]
+    vn::rect metal1 0.065 [expr {$dump_w + 0.27}] 0.58 [expr {$dump_w + 0.56}]
     vn::rect metal1 0.065 0.02 0.295 [expr {-$y_md + 0.16}]
     vn::via1 0.18 [expr {-$y_md}]
-    vn::via1 0.69 [expr {$q_w / 2}]
-    via2_tall 0.69 [expr {$q_w / 2}]
+    vn::via1 0.69 [expr {$dump_w - 0.25}]
+    via2_tall 0.69 [expr {$dump_w - 0.25}]
 }
 
 # S, SD and SX risers over the slices
@@ -587,8 +574,15 @@ set y0_lo [tcl::mathfunc::min {*}$ys_a {*}$ys_b]
 set y0_hi [tcl::mathfunc::max {*}$ys_a {*}$ys_b]
 vn::riser $x_s [expr {$y0_lo + 0.9 - 0.17}] [expr {$y0_hi + 0.9 + 0.17}]
 vn::riser $x_sd [expr {$y0_lo + $y_dvia - 0.225}] [expr {$y0_hi + $y_dvia + 0.225}]
-vn::riser $x_sx [expr {$y0_lo + $y_dvia - 0.225}] [expr {$y0_hi + $y_dvia + 0.225}]
 vn::via2 $x_sd $y_sd
+
+set y_sxlo  [expr {$y0_lo + $y_dvia - 0.225 - $sx_past}]
+set y_sxhi  [expr {$y0_hi + $y_dvia + 0.225 + $sx_past}]
+if {$y_sxhi > $ring_y - 0.2 || $y_sxlo < 0.2 - $ring_y} {
+    error "the SX riser reaches the N+ ring"
+}
+set x_sxl   [expr {$x_sx - $vn::m3_w / 2}]
+vn::rect metal3 $x_sxl $y_sxlo [expr {$x_sxl + $sx_w}] $y_sxhi
 
 # ---------------------------------------------------------------------------
 # Reference and cascode
@@ -667,16 +661,6 @@ vn::placed $c_x0 $r_bot 1 1 {
 vn::track $y_xr [expr {$r_x0 + $vn::sd + $r_l + $vn::sd / 2 - 0.16}] \
     [expr {$c_x0 + $vn::sd + $c_l + $vn::sd / 2 + 0.16}]
 
-# VBP from the reference strap down to the line over the bottom ring and
-# across to the lower keeper riser
-set x_vr    [expr {$r_x0 + $vn::sd + $r_l / 2}]
-set y_vr    [expr {$r_bot + $r_w + 0.415}]
-vn::via2 $x_vr $y_vr
-vn::riser $x_vr [expr {-$y_vb - 0.17}] [expr {$y_vr + 0.17}]
-vn::via2 $x_vr [expr {-$y_vb}]
-vn::via2 $x_vbp [expr {-$y_vb}]
-vn::track [expr {-$y_vb}] [expr {$x_vr - 0.225}] [expr {$x_vbp + 0.225}]
-
 # ---------------------------------------------------------------------------
 # Tracks and risers
 # ---------------------------------------------------------------------------
@@ -720,13 +704,12 @@ vn::via1 [expr {$p_ring1 + 0.17}] 0
 
 # The P+ implant reaches 0.125 um past its ring, the well 0.18 um past the
 # N+ ring.
-set ring_top [expr {$ring_y + $vn::ring_w}]
 set cell_l   [expr {$n_left - 0.18}]
-set cell_r   [expr {$p_ring2 + 0.125}]
-set cell_y   [expr {$ring_top + 0.18}]
+set cell_r   [expr {$q_ring + 0.125}]
 vn::ring n $n_left [expr {-$ring_top}] $n_ring $ring_top
 vn::rect nwell $cell_l [expr {-$cell_y}] [expr {$n_ring + 0.18}] $cell_y
 vn::ring p $p_ring1 [expr {-$cell_y + 0.125}] $p_ring2 [expr {$cell_y - 0.125}]
+vn::ring p [expr {$p_ring2 - $vn::ring_w}] [expr {-$cell_y + 0.125}] $q_ring [expr {$cell_y - 0.125}]
 
 set tap_r $row_half
 vn::rect nsubdiff $n_left -0.17 $tap_r 0.17
@@ -735,8 +718,11 @@ vn::rect nsubdiffc [expr {$n_left + $vn::ring_w + 0.12}] -0.085 [expr {$tap_r - 
 
 vn::pin VDD metal1 $n_left -10.0 [expr {$n_left + $vn::ring_w}] -9.6
 vn::pin VSS metal1 [expr {-$row_half + 0.2}] -0.2 [expr {-$row_half + 0.6}] 0.2
-vn::pin OUTP metal2 [expr {$x_k + 0.53}] [expr {$y_o - 0.16}] [expr {$x_kx + 0.85}] [expr {$y_o + 0.16}]
-vn::pin OUTM metal2 [expr {$x_k + 0.53}] [expr {-$y_o - 0.16}] [expr {$x_kx + 0.85}] [expr {-$y_o + 0.16}]
+set y_out [expr {$y_b + $q_w / 2}]
+foreach name {OUTP OUTM} y [list $y_out [expr {-$y_out}]] {
+    vn::crect metal2 $column_out $y $vn::pad1_w 1.0
+    vn::pin $name metal2 [expr {$column_out - 0.16}] [expr {$y - 0.5}] [expr {$column_out + 0.16}] [expr {$y + 0.5}]
+}
 
 puts [format "layout vn_trim: box %.3f x %.3f um, %.0f um2" [expr {$cell_r - $cell_l}] [expr {2 * $cell_y}] \
     [expr {2 * ($cell_r - $cell_l) * $cell_y}]]

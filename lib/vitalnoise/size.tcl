@@ -1257,11 +1257,10 @@ proc vitalnoise::size::trim_reference_spread {kit sizes corner_name wr} {
 # Each sign switch must pass the full scale in reset as a switch and not as
 # a follower, with its gate at VDD and its source at the reset level; the
 # weakest corner is ss_lv_cold, where about 0.8 V of gate drive meets 0.7 V
-# of source-body bias. Near saturation the bus is a node of high impedance
-# that settles slowly: 4.75 um switches, which carry twice the full scale in
-# saturation there, left a memory of 21.5 uV at full scale, 8 um ones
-# 1.0 uV. The width is the least on a 0.25 um grid whose drop at full scale
-# is at most trim_sign_drop thermal voltages at every corner.
+# of source-body bias. Near saturation the switch would act as a follower
+# and leave the bus a node of high impedance. The width is the least on a
+# 0.25 um grid whose drop at full scale is at most trim_sign_drop thermal
+# voltages at every corner.
 #
 # The clamps are a design input. Their figure is the Vgs at which one
 # carries the full scale and half the tail current, which bounds the rising

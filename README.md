@@ -18,7 +18,7 @@ sign-off run. The trim loop is written in Verilog (rtl/) with Icarus tests.
 |---|---|---|
 | vn_latch | input pair MP8, MP9; cross-coupled loads MN4, MN5; reset switch MN6 | VSS, TAIL, INP, INM, CLK, OUTP, OUTM, NW |
 | vn_bias | cascoded reference mirror 1:1:4 (MP1 to MP6), level shift MN7, MN8; input-node device MN3 | VDD, VSS, IREF, VIN, TAIL, VBP, VBC |
-| vn_trim | sign-magnitude M-2M current DAC of 8 bits, its switches, keepers and inverters | VDD, VSS, VBP, VBC, T7 to T0, TS, OUTP, OUTM |
+| vn_trim | sign-magnitude M-2M current DAC of 8 bits, its bit switches and inverters, NMOS sign switches and the clamps between its buses | VDD, VSS, VBP, VBC, T7 to T0, TS, OUTP, OUTM |
 
 The sizing is given in doc/sky130/sizing.rst, the noise in doc/sky130/noise.rst, the trim DAC and
 its loop in doc/sky130/trim.rst, the device tables in
@@ -29,7 +29,8 @@ the cost of a CI run in doc/ci_budget.rst. Every open item is a row of signoff/p
 
     make          # tables of both kits, sizing, layouts and the check of the netlists
     make test     # the check, the DAC figures, own tests, then signoff run on signoff/source_sky130.toml
-    make dac      # transfer, mismatch and loop misses of vn_trim into build/sky130/dac/
+    make dac      # transfer, gain, mismatch and loop misses of vn_trim into build/sky130/dac/
+    make memory   # memory of vn_trim at every code of 0, 16, 128, 255 and corner, outside make test
     make docs     # figures and generated tables of doc/ (needs matplotlib for /usr/bin/python3)
     make cells    # copies the sizer's netlists over cells/sky130/ after a change of sizes
 
@@ -39,7 +40,8 @@ the cost of a CI run in doc/ci_budget.rst. Every open item is a row of signoff/p
 | `bin/vitalnoise size sky130` | sizes, netlists and sizing tables into build/sky130/ |
 | `bin/vitalnoise check sky130` | the netlists of cells/sky130/ against the sizer's predictions |
 | `bin/vitalnoise noise sky130` | sigma_n from .noise and the transient sources of every corner |
-| `bin/vitalnoise dac sky130` | transfer of vn_trim at every corner, 16 mismatch samples and the loop on their bit currents |
+| `bin/vitalnoise dac sky130` | transfer of vn_trim and its gain in the deciding latch at every corner, 16 mismatch samples and the loop on their bit currents |
+| `bin/vitalnoise memory sky130` | shift of the trim's balance between six priors forced high and low, on the extracted cells |
 | `bin/vitalnoise lookup KIT CORNER DEVICE L GM_ID VDS VSB` | one table point by gm/ID |
 | `bin/vitalnoise benchmark sky130` | the table build against one ngspice start a length |
 
