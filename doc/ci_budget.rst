@@ -182,13 +182,13 @@ the P1 slope of tests/sources.test take 2.
 5 Trim DAC
 ----------
 
-vn_trim has 76 devices in its schematic and 80 in its extracted netlist, which keeps the four
-dummies at the row ends: 23 ladder units, the reference copy and its cascode (4), 16 bit switches,
-8 devices on the bus SX, 5 sign and dump devices, 2 keepers and 9 inverters (18). The bits and trim
-benches simulate all of them. Table 6 gives the cost of a noisy decision with and without the cell,
-from ``tclsh doc/sky130/trim_cost.tcl extracted`` and ``schematic`` (200 decisions at tt with the
-windowed source, code 0 with TS low, one ngspice thread, model load included, 8-core machine,
-2026-12-23; the schematic run is of 2026-12-22, before the keepers).
+vn_trim has 76 devices in its schematic and 82 in its extracted netlist, which keeps the dummies at
+the row ends and draws each clamp as two fingers: 23 ladder units, the reference copy and its cascode
+(4), 16 bit switches, 8 devices on the bus SX, 4 sign switches, the dump device, 2 clamps and 9
+inverters (18). The bits and trim benches simulate all of them. Table 6 gives the cost of a noisy
+decision with and without the cell, from ``tclsh doc/sky130/trim_cost.tcl extracted`` and
+``schematic`` (200 decisions at tt with the windowed source, code 0 with TS low, one ngspice thread,
+model load included, 8-core machine shared with other runs, 2026-12-23).
 
 .. list-table:: Table 6. Cost of a noisy decision at tt with vn_trim
    :header-rows: 1
@@ -196,23 +196,22 @@ windowed source, code 0 with TS low, one ngspice thread, model load included, 8-
    * - Netlists
      - Latch and bias (s)
      - With vn_trim (s)
-     - Added
+     - Ratio
    * - extracted
-     - 0.0743
-     - 0.2133
-     - 0.139 s (187 %)
-   * - schematic (74 devices in vn_trim)
-     - 0.0638
-     - 0.1569
-     - 0.093 s (146 %)
+     - 0.1250
+     - 0.5000
+     - 4.00
+   * - schematic
+     - 0.1386
+     - 0.2994
+     - 2.16
 
-The cost follows the device count: ngspice's time points were the same with and without the cell
-(42,739 and 42,301 accepted on the schematic) while the matrix load time rose from 8.7 s to 22.6 s.
-With vn_trim the best cost of a noisy decision is about five times the 45 ms target, and the bits
-bench at 2000 decisions a corner would take about 430 s a corner. The inverters and the SX devices
-are the ones that a later revision can trade: the inverters could move to the digital side if the
-pins carried both polarities, and the eight SX devices could be one device of the same junction
-area.
+The drawn cell of main 4f7e2cf, with PMOS sign switches and keepers, gave 2.87 on the extracted cells
+(0.0743 s and 0.2133 s on an idle machine). The target of 1.3 is not met and is listed in
+signoff/pending. With the NMOS sign switches the buses S and SX and the clamps between them swing with
+the outputs in every decision, where the PMOS followers held S nearly still; the device count is the
+other term. The inverters could move to the digital side if the pins carried both polarities, and
+the eight SX devices could be one device of the same junction area.
 
 ``bin/vitalnoise dac sky130`` took 4 min 54 s on the 8-core machine with three jobs at a time (the
 transfer at six corners 158 s, the 16 mismatch samples at two corners 24 s, the loop runs 112 s,

@@ -207,7 +207,16 @@ test offset-5.4 {the predicted balance takes the sign of TS, the gain and gm} -b
         [format %.4f [expr {1e3 * [vitalnoise::memory::predicted $inputs tt 100 0]}]] \
         [format %.4f [expr {1e3 * [vitalnoise::memory::span 1e-3]}]] \
         [format %.4f [expr {1e3 * [vitalnoise::memory::span -20e-3]}]]
-} -result {-11.0000 11.0000 0.3000 2.4000}
+} -result {-11.0000 11.0000 0.6000 3.0000}
+
+test offset-5.7 {the halvings bring a window to a step of at most 2 uV, and no finer} -body {
+    set result {}
+    foreach span {150e-6 0.6e-3 7e-3} {
+        set n [vitalnoise::memory::halvings $span]
+        lappend result $n [expr {2.0 * $span / 2 ** $n <= 2e-6 && 2.0 * $span / 2 ** ($n - 1) > 2e-6}]
+    }
+    lappend result [catch {vitalnoise::memory::halvings 0.0}]
+} -result {8 1 10 1 13 1 1}
 
 test offset-5.5 {a bisection whose balance lies outside its window fails} -body {
     set netlists [lmap c {vn_latch vn_bias} {file join $root cells sky130 $c.spice}]

@@ -143,8 +143,7 @@ Without SX and the clamps, the bus S joined to one output alone offsets the latc
 (TS high) and 1133 uV (TS low) at tt with the code at zero (tests/offset.test, offset-3.4, on the
 schematic). With SX the drawn cell is held within 50 uV at code zero in either sign on the extracted
 netlist (offset-3). Because the NMOS switch joins its bus to the output with a low resistance, the
-capacitances of S and SX must match closely; the layout draws them as images of each other
-(Sec. 3.1, layout).
+capacitances of S and SX must match closely (see the layout below).
 
 A node of the trim that follows an output through a decision and has not recovered at the next
 release shifts the balance toward repeating the bit. At P1 near one half such a memory gives a
@@ -159,14 +158,12 @@ ladder's nodes, about 1 pF at a few nA, took microseconds to recover. Clamps fro
 the first changed plan, still left 76 uV to 222 uV at full scale (review V1), and took 8 % to 11 %
 of the full scale at ss_lv_cold through the switch's drop.
 
-Table 3a gives the memory of the drawn cell on the extracted latch, bias and trim for the cases that
-``make test`` runs (tests/offset.test, offset-4). The full table of every code of 0, 16, 128 and
-255 in both signs at every corner is written by ``make memory`` (``bin/vitalnoise memory sky130``)
-and is given in Table 3b.
+In ``make test``, tests/offset.test (offset-4) runs full scale of both signs at ss_lv_cold, tt_lv and
+ff_hv_hot and codes 16 and 128 at ss_lv_cold on the extracted latch, bias and trim. ``make memory``
+(``bin/vitalnoise memory sky130``) runs every code of 0, 16, 128 and 255 in both signs at every
+corner and writes Table 3b below.
 
-.. include:: trim_memory_ci.rst
-
-At codes 0 to 128 the memory is a few microvolts. At full scale it still exceeds 50 uV at some
+At codes 0 to 128 the memory is within 10 uV. At full scale it still exceeds 50 uV at some
 corners, and each such case is a row of signoff/pending with its figure. Probes of the nodes at
 release show where it is held: the ladder nodes differ by up to about 0.2 mV between the two
 histories, driven by the drains of the lower bits, which follow S between the two decided states.
@@ -176,26 +173,35 @@ bit switches from a fixed gate level of 0.1 V or 0.2 V, so that they cascode the
 states, and lengthening them, took the cold corners' shunts toward the edge of saturation and made
 the memory worse there (354 uV at sf_lv_cold); stronger clamps brought it from 40 uV to 106 uV
 (1 um / 0.5 um) to 33 uV to 56 uV (8 um / 0.15 um and more) on the schematic. These were probe runs
-on edited copies of the schematic with the same bench and were not kept.
+on edited copies of the schematic with the same bench and were not kept. On an edited copy of the
+extracted netlist, adding about 1.6 fF of coupling between S and the ladder drains cut the memory at
+full scale at ss_lv_cold from 85 uV to 48 uV, while the same coupling on SX raised it to 120 uV; the
+other corners were not run, and ff_hv_hot already lies on the other side (-37 uV).
 
 .. include:: trim_memory.rst
 
 The layout (layout/sky130/vn_trim.tcl) places the ladder units in two rows of 16 um height, each
 row the other turned by 180 degrees about the array centre, so that the two units of every series
 pair are point-symmetric and the MSB's units sit at the centre. A dummy gate of 2 um ends each row.
-The PMOS sit in one n-well inside an N+ ring with a tap stripe along the channel between the rows,
-the inverters' NMOS inside a P+ ring. The sign switches of OUTP and OUTM, with their SX twins and
-the keepers, are mirror images about the cell's horizontal axis, and the extracted wiring of OUTP
-and OUTM is 1.36 fF each. The cell is 116.885 um by 37.570 um (4391 um2) and passes drc, lvs and
-pex in ``signoff run signoff/source_sky130.toml``.
+The PMOS sit in one n-well inside an N+ ring with a tap stripe along the channel between the rows.
+The inverters' NMOS sit in a P+ ring outside the well, and the sign switches and clamps in a second
+P+ ring beside it that shares its side. MQP and MXP are one diffusion (S, TS, OUTP, TSB, SX), and
+MQM and MXM its image about the cell's horizontal axis; MLS and MLX are images of each other, turned
+about the output column. The extracted wiring of OUTP and OUTM is 2.417 fF and 2.416 fF. S couples to
+the ladder drains and nodes, which SX does not pass; SX is widened and lengthened on its own net to
+the same total, 17.74 fF and 17.75 fF, which brings the offset at code zero to 15.3 uV and 0.7 uV (TS
+high and low) at tt and 5.7 uV and 4.7 uV at ss_lv_cold. The cell is 114.215 um by 37.570 um
+(4291 um2) and passes drc, lvs and pex in ``signoff run signoff/source_sky130.toml``.
 
 The transfer, mismatch and loop figures of Sec. 3.2 to 3.4 are written by ``bin/vitalnoise dac
 sky130`` (lib/vitalnoise/dac.tcl) into build/sky130/dac/trim_dac.rst and copied here by ``make
 docs``. The command runs in ``make test`` and fails on a figure outside its limit that
 signoff/pending does not list: the range at every corner against 4 sigma_os and the systematic
-offset, the full scale at the range-critical corner within 5 % of the sizer's, the spread of the
-MSB step within 30 % of the sizer's prediction, the loop's misses within 1 % and the RTL loop
-against the window model of lib/vitalnoise/trim.tcl within the binomial tolerance. The loop runs
+offset, the full scale at the range-critical corner within 5 % of the sizer's, the balance bisected
+at the MSB within 3 % of the sizer's MSB gain times the static current at every corner, the spread
+of the MSB step within 30 % of the sizer's prediction, the spread of the full scale within 35 % of
+the sizer's for the reference copy, the loop's misses within 1 % and the RTL loop against the window
+model of lib/vitalnoise/trim.tcl within the binomial tolerance. The loop runs
 the product RTL (rtl/trim_loop.v, with rtl/comparator_model.v) on each sample's measured bit
 currents, which is the case of a DAC with measured gaps.
 

@@ -4,14 +4,15 @@
 
 namespace eval vitalnoise::memory {
     # priors and their input; the bisections: the first around the predicted
-    # balance, the second around the first's result
-    variable priors          6
-    variable prior           5e-3
-    variable window          0.12
-    variable window_floor    0.3e-3
-    variable halvings        12
-    variable narrow          150e-6
-    variable narrow_halvings 7
+    # balance, the second around the first's result, each down to a step of
+    # resolution. A finer step can land within nanovolts of the balance,
+    # where the latch does not decide within the period.
+    variable priors       6
+    variable prior        5e-3
+    variable window       0.15
+    variable window_floor 0.6e-3
+    variable narrow       150e-6
+    variable resolution   2e-6
 
     # the shift allowed between priors forced high and forced low
     variable limit 50e-6
@@ -43,6 +44,13 @@ proc vitalnoise::memory::span {balance} {
     variable window
     variable window_floor
     expr {max($window_floor, $window * abs($balance))}
+}
+
+# Halvings that bring a window of +-SPAN down to the resolution
+proc vitalnoise::memory::halvings {span} {
+    variable resolution
+    if {!($span > 0.0)} {error "memory: window '$span' is not positive"}
+    expr {max(1, int(ceil(log(2.0 * $span / $resolution) / log(2.0))))}
 }
 
 # Shift of one case from its two balances, in volts, and whether it is met
@@ -81,9 +89,7 @@ proc vitalnoise::memory::balance {dir} {
 # high, low, shift, met and run.
 proc vitalnoise::memory::measure {kit inputs cases netlists out {jobs ""}} {
     variable prior
-    variable halvings
     variable narrow
-    variable narrow_halvings
     if {$jobs eq ""} {set jobs [vitalnoise::cores]}
     if {![llength $cases]} {error "memory: no cases"}
 
@@ -93,8 +99,9 @@ proc vitalnoise::memory::measure {kit inputs cases netlists out {jobs ""}} {
         set center [predicted $inputs $corner $code $sign]
         set dir [file join $out $corner ${code}_ts$sign high]
         file mkdir $dir
+        set span [span $center]
         vitalnoise::write_file [file join $dir run.sp] [deck $kit $corner $netlists $code $sign \
-            $prior $center [span $center] $halvings]
+            $prior $center $span [halvings $span]]
         lappend queue $case/high [list spice $kit $dir]
     }
     vitalnoise::dac::run_jobs $queue $jobs
@@ -106,7 +113,7 @@ proc vitalnoise::memory::measure {kit inputs cases netlists out {jobs ""}} {
         set dir [file join $out $corner ${code}_ts$sign low]
         file mkdir $dir
         vitalnoise::write_file [file join $dir run.sp] [deck $kit $corner $netlists $code $sign \
-            [expr {-$prior}] $high $narrow $narrow_halvings]
+            [expr {-$prior}] $high $narrow [halvings $narrow]]
         lappend queue $case/low [list spice $kit $dir]
     }
     vitalnoise::dac::run_jobs $queue $jobs
