@@ -56,6 +56,7 @@ namespace eval vitalnoise::size {
             trim_switch       {0.42 0.15}
             trim_sign_l       0.15
             trim_sign_drop    1.0
+            trim_sign_max     12.0
             trim_dump         {1.0 0.15}
             trim_clamp        {8.0 0.15}
             trim_inverter     {0.42 0.42 0.15}
@@ -872,6 +873,7 @@ proc vitalnoise::size::main {kit} {
     # trim: a first pass at a gain of one gives the netlist in which the
     # gain is bisected, and the second pass sizes with it. The gain is a
     # ratio at full scale, so the first pass's ladder is left uncorrected.
+    variable trim_shortfall {}
     set first [trim_sizing $kit $sizes $figures $targets]
     set first [trim_switches $kit $sizes $figures $first]
     lassign [trim_gain $kit $sizes $figures $first] gains gain_rows
@@ -888,7 +890,10 @@ proc vitalnoise::size::main {kit} {
     lassign [trim_gain $kit $sizes $figures $trim] final_gains final_rows
     dict set trim trim_gain_sized [dict get $trim trim_gain]
     dict set trim trim_gain [dict get $final_gains]
-    set gain_rows [lmap sized $gain_rows emitted $final_rows {concat $sized [lrange $emitted 1 end]}]
+    set gain_rows [lmap sized $gain_rows emitted $final_rows {
+        if {$sized eq "" || $emitted eq ""} continue
+        concat $sized [lrange $emitted 1 end]
+    }]
 
     set build [file join $vitalnoise::root build $kit]
     file mkdir [file join $build cells] [file join $build sizing]
@@ -924,6 +929,7 @@ proc vitalnoise::size::main {kit} {
                 [expr {[dict get $f t_decide] == Inf ? "Inf" : 1e9 * [dict get $f t_decide]}] $c]
         }
     }
+    foreach line $trim_shortfall {dict lappend report shortfall $line}
     if {[dict exists $report shortfall]} {
         foreach line [dict get $report shortfall] {puts "size $kit: short of a rule: $line"}
     }
@@ -1285,9 +1291,13 @@ proc vitalnoise::size::trim_switches {kit sizes figures trim} {
             set worst [expr {max($worst, $ratio)}]
         }
         if {$worst <= [dict get $d trim_sign_drop]} break
+        if {$sign_w + 0.25 > [dict get $d trim_sign_max]} {
+            variable trim_shortfall
+            lappend trim_shortfall [format "a sign switch of %s um drops %.1f Vt at full scale, over\
+                %s Vt" [number $sign_w] $worst [number [dict get $d trim_sign_drop]]]
+            break
+        }
         set sign_w [expr {$sign_w + 0.25}]
-        if {$sign_w > 40.0} {error "size $kit: no sign switch up to 40 um drops at most\
-            [dict get $d trim_sign_drop] Vt at full scale"}
     }
 
     set levels {}
@@ -1367,7 +1377,18 @@ proc vitalnoise::size::trim_gain {kit sizes figures trim} {
     }
     puts "size $kit: bisecting the trim at codes $mid_code and $full_code in the deciding latch at\
         [dict size $figures] corners"
-    vitalnoise::dac::run_jobs $queue [vitalnoise::cores]
+
+    # A bisection that fails leaves the gains at one and a shortfall, so
+    # that the sizing ends and vitalnoise dac holds the result to its own
+    # bisection
+    if {[catch {vitalnoise::dac::run_jobs $queue [vitalnoise::cores]} message]} {
+        variable trim_shortfall
+        lappend trim_shortfall "the trim's gain was not bisected, the gains are taken as one:\
+            [lindex [split $message \n] 1]"
+        set gains [dict create]
+        dict for {c f} $figures {dict set gains $c {full 1.0 mid 1.0 top 1.0}}
+        return [list $gains {}]
+    }
 
     set gains [dict create]
     set rows {}
