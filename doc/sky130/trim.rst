@@ -193,6 +193,24 @@ the same total, 17.74 fF and 17.75 fF, which brings the offset at code zero to 1
 high and low) at tt and 5.7 uV and 4.7 uV at ss_lv_cold. The cell is 114.215 um by 37.570 um
 (4291 um2) and passes drc, lvs and pex in ``signoff run signoff/source_sky130.toml``.
 
+The trim acts in the deciding latch, where the pair's transfer has left the reset point, more
+strongly than its current over the pair gm in reset (fourth review, M2: 6 % to 14 % at code 255 on
+the cell of main 4f7e2cf). The sizer (``bin/vitalnoise size sky130``, doc/sky130/sizing.rst, Sec. 4)
+therefore bisects the balancing input with benches/trim_balance.sp at code 128 and at full scale at
+every corner and sizes the range with the full-scale gain and the LSB, W and D with the gain at the
+top of the range: 1.07 to 1.10 at full scale and 1.09 to 1.16 at the top (Table S8), so that the top
+LSB comes to 0.22 to 0.25 sigma_n at the corners (Table S6). ``bin/vitalnoise dac sky130`` holds this
+by a second path at code 128 at every corner (Table 4a): the bisected balance lies within 0.01 % of
+the sizer's gain times the current over gm in the run of 2026-12-23, inside a band of 3 %, which a
+gain taken as one would miss by 3 % to 7 %.
+
+A noisy decision at tt with vn_trim costs 4.00 times the latch and bias alone on the extracted cells
+(0.500 s against 0.125 s) and 2.16 times on the schematic (0.299 s against 0.139 s), from one run of
+``tclsh doc/sky130/trim_cost.tcl extracted`` and ``schematic`` on 2026-12-23 (doc/ci_budget.rst,
+Table 6). The target is 1.3 times; it is not met and is listed in signoff/pending
+(vitalnoise:budget:trim_cost). The cell has 76 devices in its schematic and 82 extracted and takes
+4291 um2, against 2.87 times and 4391 um2 for the cell of main 4f7e2cf.
+
 The transfer, mismatch and loop figures of Sec. 3.2 to 3.4 are written by ``bin/vitalnoise dac
 sky130`` (lib/vitalnoise/dac.tcl) into build/sky130/dac/trim_dac.rst and copied here by ``make
 docs``. The command runs in ``make test`` and fails on a figure outside its limit that
