@@ -47,6 +47,15 @@ first two rows are of commit b88207f, before the tool existed.
    * - the faults of the sign-off run of that run
      - 81
      - 80
+   * - ``bash .ci/run`` in all, commit b6e981f (8 cores) and 6ad9a1c (2 cores), with the memory cases of offset-4
+     - 1609
+     - 2742
+   * - ``make test`` of that run
+     - 1608
+     - 2741
+   * - the faults of the sign-off run of that run
+     - 203
+     - 298
 
 The own tests take most of the CI time, and they run one after the other, so two cores are not much
 slower than eight. The tables run six corners side by side and gain from more cores. Every ngspice
