@@ -14,22 +14,27 @@ vclk  CLK  0 pulse({vdd} 0 {half} {tedge} {tedge} {half-tedge} {period})
 * dut
 xbias  VDD 0 IREF VIN TAIL VBP VBC vn_bias
 xlatch 0 TAIL INP INM CLK OUTP OUTM TAIL vn_latch
-xtrim  VDD 0 VBP VBC T7 T6 T5 T4 T3 T2 T1 T0 TS OUTP OUTM vn_trim
 
 * readout stand-in
 cloadp OUTP 0 20f
 cloadm OUTM 0 20f
 
-* code: the bits of code, each at VDD or 0
-vt7 T7 0 {vdd*floor(code/128)}
-vt6 T6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-vt5 T5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4 T4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 T0 0 {vdd*(code-2*floor(code/2))}
-vts TS 0 {ts*vdd}
+* trim at code: each pin at its bit of CODE times VDD. The block is written
+* for 8 bits; compose_deck writes it for the bits of the vn_trim it includes.
+vcode CODE 0 {code}
+vts   TS   0 {ts*vdd}
+* begin trim bits
+xtrim  VDD 0 VBP VBC T7 T6 T5 T4 T3 T2 T1 T0 TS OUTP OUTM vn_trim
+vtop   TOPV 0 255
+bt7    T7   0 V=v(VDD)*(floor((v(CODE)+0.5)/128)-2*floor((v(CODE)+0.5)/256))
+bt6    T6   0 V=v(VDD)*(floor((v(CODE)+0.5)/64)-2*floor((v(CODE)+0.5)/128))
+bt5    T5   0 V=v(VDD)*(floor((v(CODE)+0.5)/32)-2*floor((v(CODE)+0.5)/64))
+bt4    T4   0 V=v(VDD)*(floor((v(CODE)+0.5)/16)-2*floor((v(CODE)+0.5)/32))
+bt3    T3   0 V=v(VDD)*(floor((v(CODE)+0.5)/8)-2*floor((v(CODE)+0.5)/16))
+bt2    T2   0 V=v(VDD)*(floor((v(CODE)+0.5)/4)-2*floor((v(CODE)+0.5)/8))
+bt1    T1   0 V=v(VDD)*(floor((v(CODE)+0.5)/2)-2*floor((v(CODE)+0.5)/4))
+bt0    T0   0 V=v(VDD)*(floor((v(CODE)+0.5)/1)-2*floor((v(CODE)+0.5)/2))
+* end trim bits
 
 * input: the window's centre plus PRIOR until the middle of the last reset
 * phase, then NEXT. A prior taken from zero would not force the decisions

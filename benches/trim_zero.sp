@@ -17,17 +17,22 @@ cloadp OUTP 0 20f
 cloadm OUTM 0 20f
 
 * trim at magnitude zero; code_sign sets TS, which joins the bus S to
-* OUTP (1) or to OUTM (0)
-xtrim VDD 0 VBP VBC T7 T6 T5 T4 T3 T2 T1 T0 TS OUTP OUTM vn_trim
-vt0 T0 0 0
-rt1 T1 T0 1
-rt2 T2 T0 1
-rt3 T3 T0 1
-rt4 T4 T0 1
-rt5 T5 T0 1
-rt6 T6 T0 1
-rt7 T7 T0 1
-vts TS 0 {code_sign*vdd}
+* OUTP (1) or to OUTM (0). The block is written for 8 bits; compose_deck
+* writes it for the bits of the vn_trim it includes.
+vcode CODE 0 0
+vts   TS   0 {code_sign*vdd}
+* begin trim bits
+xtrim  VDD 0 VBP VBC T7 T6 T5 T4 T3 T2 T1 T0 TS OUTP OUTM vn_trim
+vtop   TOPV 0 255
+bt7    T7   0 V=v(VDD)*(floor((v(CODE)+0.5)/128)-2*floor((v(CODE)+0.5)/256))
+bt6    T6   0 V=v(VDD)*(floor((v(CODE)+0.5)/64)-2*floor((v(CODE)+0.5)/128))
+bt5    T5   0 V=v(VDD)*(floor((v(CODE)+0.5)/32)-2*floor((v(CODE)+0.5)/64))
+bt4    T4   0 V=v(VDD)*(floor((v(CODE)+0.5)/16)-2*floor((v(CODE)+0.5)/32))
+bt3    T3   0 V=v(VDD)*(floor((v(CODE)+0.5)/8)-2*floor((v(CODE)+0.5)/16))
+bt2    T2   0 V=v(VDD)*(floor((v(CODE)+0.5)/4)-2*floor((v(CODE)+0.5)/8))
+bt1    T1   0 V=v(VDD)*(floor((v(CODE)+0.5)/2)-2*floor((v(CODE)+0.5)/4))
+bt0    T0   0 V=v(VDD)*(floor((v(CODE)+0.5)/1)-2*floor((v(CODE)+0.5)/2))
+* end trim bits
 
 * input
 vdiff DIFF 0 0

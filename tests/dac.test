@@ -21,7 +21,7 @@ proc transfer_case {name {count 8}} {
 }
 
 proc bits_case {name} {
-    vitalnoise::dac::parse_bits [case_text $name] $name $vitalnoise::dac::bit_codes
+    vitalnoise::dac::parse_bits [case_text $name] $name [vitalnoise::dac::bit_codes 8]
 }
 
 proc sample_case {name} {
@@ -182,6 +182,48 @@ test dac-3.7 {one sample and a prediction of zero fail} -body {
 } -result {1 {mismatch: 1 samples} 1 {mismatch: predicted MSB step error 0 is not positive}}
 
 # ---------------------------------------------------------------------------
+# Codes of the bit count
+# ---------------------------------------------------------------------------
+
+test dac-11.1 {the bits deck's codes, MSB and full scale at 8 and 7 bits} -body {
+    lmap nbits {8 7} {
+        list [vitalnoise::dac::bit_codes $nbits] [vitalnoise::dac::msb_code $nbits] \
+            [vitalnoise::dac::full_code $nbits]
+    }
+} -result {{{0 1 2 4 8 16 32 64 128 127 255} 128 255} {{0 1 2 4 8 16 32 64 63 127} 64 127}}
+
+test dac-11.2 {with two bits the code under the MSB stands once} -body {
+    vitalnoise::dac::bit_codes 2
+} -result {0 1 2 3}
+
+test dac-11.3 {a missing or garbled bit count fails} -body {
+    lmap nbits {{} 8.0 eight 1 11} {
+        catch {vitalnoise::dac::bit_codes $nbits} message
+        set message
+    }
+} -result {{dac: trim: '' is not a bit count of 2 to 10} {dac: trim: '8.0' is not a bit count of 2 to 10} {dac: trim: 'eight' is not a bit count of 2 to 10} {dac: trim: '1' is not a bit count of 2 to 10} {dac: trim: '11' is not a bit count of 2 to 10}}
+
+# Seven bits of 1 2 4 8 16 33 63 nA over 0.5 nA at code 0, I(63) 64 nA
+# and full scale 127.5 nA: an LSB of 1 nA, I(63) half an LSB under the sum
+# of bits 0 to 5, a step of -0.5 LSB into code 64, and steps 1 1 1 1 1 2 -1
+# with the largest gap at code 32
+test dac-11.4 {a sample of 7 bits, read with the 7-bit codes} -body {
+    set text [join [list "bits 0 0.5e-9 0" "bits 1 1.5e-9 0" "bits 2 2.5e-9 0" "bits 4 4.5e-9 0" \
+        "bits 8 8.5e-9 0" "bits 16 16.5e-9 0" "bits 32 33.5e-9 0" "bits 64 63.5e-9 0" \
+        "bits 63 64.0e-9 0" "bits 127 127.5e-9 0"] \n]
+    set s [vitalnoise::dac::sample_figures [vitalnoise::dac::parse_bits $text seven \
+        [vitalnoise::dac::bit_codes 7]] 7]
+    concat [rounded $s {msb_error gap gap_code additivity}] \
+        [format %.4f [expr {1e9 * [dict get $s lsb]}]]
+} -result {-1.5000 1.0000 32.0000 -0.5000 1.0000}
+
+test dac-11.5 {a sample read with another bit count fails} -body {
+    list [catch {vitalnoise::dac::parse_bits [case_text bits_msb_gap.txt] bits_msb_gap.txt \
+        [vitalnoise::dac::bit_codes 7]} a] $a \
+        [catch {vitalnoise::dac::sample_figures [bits_case bits_msb_gap.txt] 9} b] $b
+} -result {1 {bits_msb_gap.txt line 10: code '128' is not one of 0, 1, 2, 4, 8, 16, 32, 64, 63, 127} 1 {sample: no current at code 511}}
+
+# ---------------------------------------------------------------------------
 # Bench output that must fail
 # ---------------------------------------------------------------------------
 
@@ -258,6 +300,11 @@ proc sizes_case {name} {
         gain_negative   {{full 1.12 mid} {full -1.12 mid}}
         no_spreads      {{^\s*trim_reference_spreads\s} drop}
         spread_short    {{ss_lv_cold 0.05 } {}}
+        no_nbits        {{^\s*trim_nbits\s} drop}
+        nbits_garbled   {{^(\s*trim_nbits\s+)8$} {\1eight}}
+        nbits_fraction  {{^(\s*trim_nbits\s+)8$} {\18.5}}
+        nbits_over      {{^(\s*trim_nbits\s+)8$} {\111}}
+        nbits_seven     {{^(\s*trim_nbits\s+)8$} {\17}}
     }
     if {$name eq "good" || ![dict exists $variants $name]} {
         set path [file join $::cases sizes_$name.tcl]
@@ -321,6 +368,18 @@ test dac-5.8 {missing reference spreads, or one corner's, fail} -body {
         set message
     }
 } -result {{trim(trim_reference_spreads) is missing} {trim(trim_reference_spreads) has no ss_lv_cold}}
+
+test dac-5.9 {the bit count is read as given, 8 or 7} -body {
+    list [dict get [sizes_case good] trim trim_nbits] [dict get [sizes_case nbits_seven] trim trim_nbits]
+} -result {8 7}
+
+test dac-5.10 {a missing, garbled, fractional or too large bit count fails} -body {
+    lmap name {no_nbits nbits_garbled nbits_fraction nbits_over} {
+        catch {sizes_case $name} message
+        regsub {^dac sky130: \S+: } $message {} message
+        set message
+    }
+} -result {{trim(trim_nbits) is missing} {trim(trim_nbits): 'eight' is not a number} {trim(trim_nbits): '8.5' is not a bit count of 2 to 10} {trim(trim_nbits): '11' is not a bit count of 2 to 10}}
 
 # ---------------------------------------------------------------------------
 # Loop shares
@@ -511,6 +570,8 @@ test dac-9.3 {the bits bench at tt runs, its bits add and a seed repeats} -body 
     set deck [file join $root benches trim_dac_bits.sp]
     set netlists [list [file join $root cells sky130 vn_bias.spice] \
         [file join $root cells sky130 vn_latch.spice] [file join $root build sky130 cells vn_trim.spice]]
+    set nbits [vitalnoise::trim_bits_match [dict get [vitalnoise::dac::read_sizes sky130 \
+        [file join $root build sky130 sizes.tcl] tt] trim trim_nbits] $netlists dac-9.3]
     set queue {}
     foreach {name seed} {nominal "" first 1 again 1} {
         set dir [file join $work bench $name]
@@ -522,13 +583,47 @@ test dac-9.3 {the bits bench at tt runs, its bits add and a seed repeats} -body 
     foreach name {nominal first again} {
         set currents($name) [vitalnoise::dac::parse_bits \
             {*}[vitalnoise::dac::lines [file join $work bench $name] trim_dac_bits.txt] \
-            $vitalnoise::dac::bit_codes]
+            [vitalnoise::dac::bit_codes $nbits]]
     }
-    set sample [vitalnoise::dac::sample_figures $currents(nominal) 8]
+    set sample [vitalnoise::dac::sample_figures $currents(nominal) $nbits]
     set bits [dict get $sample bits]
     set rising [expr {[lsort -real $bits] eq $bits}]
     list $rising [expr {abs([dict get $sample additivity]) < 0.5}] \
         [expr {$currents(first) eq $currents(again)}] [expr {$currents(first) ne $currents(nominal)}]
 } -result {1 1 1 1}
+
+# The sized trim written again for 8 and for 7 bits, each shunt a unit, so
+# that both counts run whichever the sizer chose: every code of the bits
+# deck once, the bits rising and full scale over every other code. With
+# unit shunts the MSB lies under the code below it, so that is not held.
+test dac-9.4 {the bits bench drives a trim of 8 bits and one of 7} -body {
+    set deck [file join $root benches trim_dac_bits.sp]
+    set arrays [vitalnoise::size::read_arrays [file join $root build sky130 sizes.tcl]]
+    set trim [dict get $arrays trim]
+    set queue {}
+    foreach nbits {8 7} {
+        dict set trim trim_nbits $nbits
+        dict set trim trim_shunt_w [lrepeat $nbits [dict get $trim trim_unit_w]]
+        set dir [file join $work bench bits$nbits]
+        file mkdir $dir
+        set cell [file join $dir vn_trim.spice]
+        vitalnoise::write_file $cell [vitalnoise::size::trim_netlist sky130 [dict get $arrays sizes] $trim]
+        set netlists [list [file join $root cells sky130 vn_bias.spice] \
+            [file join $root cells sky130 vn_latch.spice] $cell]
+        vitalnoise::dac::prepare $dir [vitalnoise::compose_deck sky130 tt $deck $netlists] \
+            trim_dac_bits.txt
+        lappend queue bits$nbits [list spice sky130 $dir]
+    }
+    vitalnoise::dac::run_jobs $queue 2
+    lmap nbits {8 7} {
+        set measured [vitalnoise::dac::parse_bits \
+            {*}[vitalnoise::dac::lines [file join $work bench bits$nbits] trim_dac_bits.txt] \
+            [vitalnoise::dac::bit_codes $nbits]]
+        set bits [dict get [vitalnoise::dac::sample_figures $measured $nbits] bits]
+        set top [dict get $measured [vitalnoise::dac::full_code $nbits]]
+        list [llength $bits] [expr {[lsort -real $bits] eq $bits}] \
+            [expr {[lindex [lsort -real [dict values $measured]] end] == $top}]
+    }
+} -result {{8 1 1} {7 1 1}}
 
 cleanupTests

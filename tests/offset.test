@@ -102,13 +102,15 @@ foreach corner {tt ss_lv_cold} {
 # it to S, so that S loads one output alone
 test offset-3.4 {a trim without the bus SX fails at tt} -body {
     file mkdir $work
+    set schematic [file join $root cells sky130 vn_trim.spice]
+    set nbits [vitalnoise::trim_netlist_bits [list $schematic]]
     set lines {}
-    foreach line [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n] {
+    foreach line [split [vitalnoise::read_file $schematic] \n] {
         if {[regexp {^XM(X|L)} $line]} continue
         lappend lines $line
     }
-    if {[llength $lines] != [llength [split [vitalnoise::read_file [file join $root cells sky130 vn_trim.spice]] \n]] - 12} {
-        error "the trim netlist does not hold the ten devices of SX and the two clamps"
+    if {[llength $lines] != [llength [split [vitalnoise::read_file $schematic] \n]] - $nbits - 4} {
+        error "the trim netlist does not hold the [expr {$nbits + 2}] devices of SX and the two clamps"
     }
     set trim [file join $work vn_trim_no_sx.spice]
     vitalnoise::write_file $trim [join $lines \n]
@@ -129,11 +131,27 @@ test offset-3.4 {a trim without the bus SX fails at tt} -body {
 # within 50 uV; at P1 near one half it makes the lag-1 autocorrelation
 # about 0.4 times the shift over sigma_n. Full scale of both signs at three
 # corners and two inner codes at ss_lv_cold run here; bin/vitalnoise memory
-# runs every code of both signs at every corner.
+# runs every code of both signs at every corner. The codes follow the bit
+# count of the sizes.
 
-set memory_cases {
-    {ss_lv_cold 255 1} {ss_lv_cold 255 0} {tt_lv 255 1} {tt_lv 255 0}
-    {ff_hv_hot 255 1} {ff_hv_hot 255 0} {ss_lv_cold 16 1} {ss_lv_cold 128 1}
+proc memory_cases {} {
+    global root
+    set sizes [file join $root build sky130 sizes.tcl]
+    set nbits [dict get [vitalnoise::dac::read_sizes sky130 $sizes {}] trim trim_nbits]
+    set full [vitalnoise::dac::full_code $nbits]
+    set cases {}
+    foreach corner {ss_lv_cold tt_lv ff_hv_hot} {
+        foreach sign {1 0} {lappend cases [list $corner $full $sign]}
+    }
+    lappend cases {ss_lv_cold 16 1} [list ss_lv_cold [vitalnoise::dac::msb_code $nbits] 1]
+}
+
+# A sizes file that can't be read leaves no cases, and fails here
+if {[catch {memory_cases} memory_cases]} {
+    test offset-4.sizes {the memory cases follow the bit count of the sizes} -body {
+        error $memory_cases
+    } -result ok
+    set memory_cases {}
 }
 
 # Every case at once, side by side, on the extracted cells
@@ -164,8 +182,10 @@ foreach case $memory_cases {
 test offset-4.latch {the latch alone keeps no memory at tt} -body {
     global root extracted work balance
     set deck [vitalnoise::read_file $balance]
-    regsub -line {^xtrim .*$} $deck "" deck
-    regsub -all -line {^vt[0-7s] .*$} $deck "" deck
+    if {![regsub {\n\* begin trim bits\n.*\n\* end trim bits\n} $deck "\n" deck]} {
+        error "$balance holds no trim bits block"
+    }
+    regsub -all -line {^v(code|ts) .*$} $deck "" deck
     file mkdir $work
     set alone [file join $work trim_balance_alone.sp]
     vitalnoise::write_file $alone $deck
@@ -224,6 +244,32 @@ test offset-5.5 {a bisection whose balance lies outside its window fails} -body 
     vitalnoise::run_deck sky130 tt $balance $netlists [file join $work outside] \
         {code 16 ts 1 kpri 1 center 1e-3 span 0.5e-3 halvings 3}
 } -returnCodes error -match glob -result {ngspice: * trim_balance: error, the balance lies under the window}
+
+test offset-5.8 {the table's codes follow the bit count} -body {
+    lmap nbits {8 7 5 4} {vitalnoise::memory::codes $nbits}
+} -result {{0 16 128 255} {0 16 64 127} {0 16 31} {0 8 15}}
+
+test offset-5.9 {a missing or garbled bit count fails} -body {
+    lmap nbits {{} 7.5 seven 11} {
+        catch {vitalnoise::memory::codes $nbits} message
+        set message
+    }
+} -result {{dac: trim: '' is not a bit count of 2 to 10} {dac: trim: '7.5' is not a bit count of 2 to 10} {dac: trim: 'seven' is not a bit count of 2 to 10} {dac: trim: '11' is not a bit count of 2 to 10}}
+
+# Sizes of 7 bits against the extracted trim of 8, and a code past full
+# scale: both stop before any run
+test offset-5.10 {a trim of other bits than the sizes, or a code past full scale, fails} -body {
+    set netlists [lmap c {vn_latch vn_bias vn_trim} {file join $extracted $c.spice}]
+    set nbits [vitalnoise::trim_netlist_bits $netlists]
+    set other [expr {$nbits == 7 ? 8 : 7}]
+    set inputs [dict create trim [dict create trim_nbits $other]]
+    list [catch {vitalnoise::memory::measure sky130 $inputs {{tt 16 1}} $netlists \
+            [file join $work mismatched]} a] \
+        [expr {$a eq "memory: the sizes give $other bits and the vn_trim netlist $nbits"}] \
+        [catch {vitalnoise::memory::measure sky130 [dict create trim [dict create trim_nbits $nbits]] \
+            [list [list tt [expr {1 << $nbits}] 1]] $netlists [file join $work past]} b] \
+        [string match "memory: code '[expr {1 << $nbits}]' of case * is not one of 0 to *" $b]
+} -result {1 1 1 1}
 
 test offset-5.6 {the table puts each case under its corner and marks one not run} -body {
     set result [dict create {tt 16 1} {shift 2e-6} {tt 16 0} {shift -1.5e-6} {ff 16 1} {shift 3e-6}]

@@ -17,13 +17,10 @@ if {[catch {
             error "$key is $sizes($key); the generators draw $drawn"
         }
     }
-    if {$sizes(latch.load_finger_w) != $sizes(latch.finger_w) || $sizes(latch.load_l) != $sizes(latch.l)} {
-        error "the generators draw the loads as the pair"
-    }
     if {$cell eq "vn_trim"} {
-        if {$trim(trim_nbits) != 8 || [llength $trim(trim_shunt_w)] != 8} {
+        if {$trim(trim_nbits) ni {7 8} || [llength $trim(trim_shunt_w)] != $trim(trim_nbits)} {
             error "trim_nbits is $trim(trim_nbits) with [llength $trim(trim_shunt_w)] shunts;\
-                vn_trim draws 8 bits"
+                vn_trim draws 7 or 8 bits"
         }
     }
     drc off

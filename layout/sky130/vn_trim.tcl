@@ -9,13 +9,15 @@
 # The ladder units stand in two rows, A above and B below a channel that
 # holds their gate heads and the VSS bus. Row B is row A turned by 180
 # degrees about a point xc left of x = 0, with every device replaced by its
-# image, so the two units of each series pair are point-symmetric. Each
-# unit has its own diffusion, or shares one column with the next unit of
-# its chain. MS1 and MS0 stand one above the other in the place of row B
-# that faces MT, on one poly gate, so both rows hold eleven places. A row
-# ends in a short dummy gate on its own diffusion, tied to VDD. Routing
-# runs on metal2 tracks over the rows and metal3 risers join the two rows.
-# The reference and its cascode fill row B under the stacked shunts.
+# image, so the two units of each series pair are point-symmetric and the
+# MSB's units face each other at the centre. Each unit has its own
+# diffusion, or shares one column with the next unit of its chain. MS1 and
+# MS0 stand one above the other in the place of row B that faces MT, on one
+# poly gate. A row ends in a short dummy gate on its own diffusion, tied to
+# VDD. Routing runs on metal2 tracks over the rows and metal3 risers join
+# the two rows. With 8 bits the reference and its cascode fill row B under
+# the stacked shunts. With 7 bits they take the first place of row A,
+# which only the track of the cascode drain crosses.
 #
 # Everything on the buses S and SX sits at the right end. The bit slices
 # follow the array, one at the height of each D track, with the dump
@@ -25,7 +27,8 @@
 # channel and MQM and MXM are their image below, with S and SX as two
 # vertical lines through both rows. MLS and MLX lie between the rows, each
 # the other turned by 180 degrees about the output column with S and SX
-# exchanged.
+# exchanged. Where the cell is too short for them, the sign switches and
+# clamps are split into equal copies side by side.
 #
 # A sign switch joins its whole bus to an output, so SX must carry the
 # wiring capacitance of S. The S riser crosses the D tracks and faces the N
@@ -35,6 +38,7 @@
 # the S riser, as the S jumper does, and its riser is wider and runs on
 # past the slices towards the N+ ring.
 
+set nbits   $trim(trim_nbits)
 set u_w     $trim(trim_unit_w)
 set u_l     $trim(trim_unit_l)
 set s_ws    $trim(trim_shunt_w)
@@ -54,58 +58,128 @@ set r_l     $sizes(bias.mirror_l)
 set c_w     $sizes(bias.cascode_finger_w)
 set c_l     $sizes(bias.cascode_l)
 
-# Tracks lie within the unit's height; a narrower shunt reaches its tracks
-# on metal1 above its diffusion.
-set w_max   [tcl::mathfunc::max $u_w {*}$s_ws]
-if {$u_w < 15.0 || $sw_w > 0.5 || $dump_w > 1.0 || $dump_l != 0.15} {
-    error "the trim floorplan needs units of 15 um or more, bit switches of 0.5 um\
+if {$nbits ni {7 8} || [llength $s_ws] != $nbits} {
+    error "vn_trim draws 7 or 8 bits with a shunt each"
+}
+if {$u_w < 8.0 || $sw_w > 0.5 || $dump_w > 1.0 || $dump_l != 0.15} {
+    error "the trim floorplan needs units of 8 um or more, bit switches of 0.5 um\
         or less and a dump device of 1 um or less at 0.15 um"
 }
 
+# Tracks lie within the unit's height; a narrower shunt reaches its tracks
+# on metal1 above its diffusion.
+set w_max   [tcl::mathfunc::max $u_w {*}$s_ws]
+
 # rows: each island is net, device, net [, device, net]; the stack holds
 # the lower shunt, then the upper one, outer column first
-set row_a {
-    {VDD dummy VDD}
-    {N1 MA2a N2 MA3a N3}
-    {D3 MS3 N3}
-    {N5 MA6a N6 MA7a N7}
-    {N7 MS7 D7}
-    {N5 MS5 D5}
-    {N5 MA5a N4 MA4a N3}
-    {N1 MA1a N0}
-    {N0 MT SD}
-    {VDD dummy VDD}
+if {$nbits == 8} {
+    set row_a {
+        {VDD dummy VDD}
+        {N1 MA2a N2 MA3a N3}
+        {D3 MS3 N3}
+        {N5 MA6a N6 MA7a N7}
+        {N7 MS7 D7}
+        {N5 MS5 D5}
+        {N5 MA5a N4 MA4a N3}
+        {N1 MA1a N0}
+        {N0 MT SD}
+        {VDD dummy VDD}
+    }
+    set row_b {
+        {VDD dummy VDD}
+        {stack N1 MS1 D1 N0 MS0 D0}
+        {N1 MA2b N2 MA3b N3}
+        {D2 MS2 N2}
+        {N5 MA6b N6 MA7b N7}
+        {N6 MS6 D6}
+        {N4 MS4 D4}
+        {N5 MA5b N4 MA4b N3}
+        {N1 MA1b N0}
+        {VDD dummy VDD}
+    }
+} else {
+    set row_a {
+        {VDD dummy VDD}
+        {reference}
+        {N2 MA3a N3 MA4a N4}
+        {N4 MA5a N5 MA6a N6}
+        {N5 MS5 D5}
+        {N0 MA1a N1 MA2a N2}
+        {N3 MS3 D3}
+        {N0 MT SD}
+        {VDD dummy VDD}
+    }
+    set row_b {
+        {VDD dummy VDD}
+        {stack N1 MS1 D1 N0 MS0 D0}
+        {N6 MS6 D6}
+        {N2 MA3b N3 MA4b N4}
+        {N4 MA5b N5 MA6b N6}
+        {N4 MS4 D4}
+        {N0 MA1b N1 MA2b N2}
+        {N2 MS2 D2}
+        {VDD dummy VDD}
+    }
 }
-set row_b {
-    {VDD dummy VDD}
-    {stack N1 MS1 D1 N0 MS0 D0}
-    {N1 MA2b N2 MA3b N3}
-    {D2 MS2 N2}
-    {N5 MA6b N6 MA7b N7}
-    {N6 MS6 D6}
-    {N4 MS4 D4}
-    {N5 MA5b N4 MA4b N3}
-    {N1 MA1b N0}
-    {VDD dummy VDD}
-}
+set n_top   N[expr {$nbits - 1}]          ;# cascode drain
 
 set d_l     2.0                           ;# dummy gate length
 set gap     0.27                          ;# diffusion between islands
 set ch      0.95                          ;# half the channel
 set edge    0.29                          ;# diffusion to guard ring
-set ring_y  [expr {$ch + $w_max + $edge}] ;# inner edge of the N+ ring, y
 
-# bit slices at the right: bits 7 5 3 1 over row A, 6 4 2 0 over row B,
-# and the TS inverter on the channel
-set slice_a {7 5 3 1}
-set slice_b {6 4 2 0}
+# Bit slices at the right: odd bits over row A, even bits over row B, MSB
+# nearest the channel, and the TS inverter on the channel. Rows of 16 um
+# space the slices 3.5 um apart. Shorter rows spread them over the row at
+# 1.8 um or more, with the TS inverter, jumpers and dump device closer to
+# the channel. The SX riser of short rows is matched to S at 8 um units.
+set slice_a {}
+set slice_b {}
+for {set k [expr {$nbits - 1}]} {$k >= 0} {incr k -1} {
+    if {$k % 2} {lappend slice_a $k} else {lappend slice_b $k}
+}
 set y_dvia  [expr {$sw_w / 2}]            ;# D via on the switch diffusion
+
+# right end heights: tracks in row coordinates, the rest from the centre line
+#   y_tsr    TS track
+#   d_a d_b  first D track of row A and of row B
+#   pitch    D track spacing
+#   sd_off   SD track past the first D track of row A
+#   y_jump   S jumper; SX at -y_jump
+#   y_md     bottom of the dump device
+#   sx_past  SX riser past its end vias
+#   sx_w     SX riser width, grown away from SD
+if {$u_w >= 16.0} {
+    lassign {1.0   3.0  3.0  3.5  1.5  2.60  -2.75  3.325  0.60} \
+        y_tsr d_a d_b pitch sd_off y_jump y_md sx_past sx_w
+} else {
+    lassign {0.85  2.5  2.6  1.8  1.2  2.30  -2.40  0.60   1.095} \
+        y_tsr d_a d_b pitch sd_off y_jump y_md sx_past sx_w
+    set spread [expr {floor(($u_w - $d_b) / ([llength $slice_b] - 1) * 20) / 20.0}]
+    set pitch [expr {min(3.5, max($pitch, $spread))}]
+}
 
 # fixed tracks, in row coordinates (y above the row's channel edge); TS
 # runs only at the right end, and its place stays free over the array
-set fixed(A) {TS 1.0 D7 3.0 SD 4.5 D5 6.5 D3 10.0 D1 13.5}
-set fixed(B) {N7 2.0 D6 3.0 D4 6.5 D2 10.0 D0 13.5}
-set y_tsb   [expr {$ch + [dict get $fixed(A) TS] - $sw_w - 0.83}]  ;# TSB line
+set fixed(A) [list TS $y_tsr]
+set fixed(B) [list $n_top 2.0]
+foreach row {A B} d0 [list $d_a $d_b] slices [list $slice_a $slice_b] {
+    set i 0
+    foreach k $slices {
+        lappend fixed($row) D$k [expr {$d0 + $i * $pitch}]
+        incr i
+    }
+}
+lappend fixed(A) SD [expr {$d_a + $sd_off}]
+set y_tsb   [expr {$ch + $y_tsr - $sw_w - 0.83}]  ;# TSB line
+
+# The N+ ring clears the outermost slices by 0.25 um
+set ring_y  [expr {$ch + $w_max + $edge}] ;# inner edge of the N+ ring, y
+set d [dict get $fixed(A) D[lindex $slice_a end]]
+set ring_y  [expr {max($ring_y, $ch + $d - $y_dvia + 1.32)}]
+set d [dict get $fixed(B) D[lindex $slice_b end]]
+set ring_y  [expr {max($ring_y, $ch + $d + $y_dvia + 0.83)}]
+set ring_y  [vn::snap $ring_y]
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -121,7 +195,7 @@ proc width_of {device} {
 
 proc island_width {island} {
     global u_l d_l
-    if {[lindex $island 0] eq "stack"} {
+    if {[lindex $island 0] in {stack reference}} {
         return [expr {2 * $vn::sd + $u_l}]
     }
     set l [expr {[lindex $island 1] eq "dummy" ? $d_l : $u_l}]
@@ -155,49 +229,78 @@ proc mcon {x y} {
 # ---------------------------------------------------------------------------
 # Track assignment
 # ---------------------------------------------------------------------------
-# Fixed tracks first, the N nets on the free places of a 0.5 um grid.
+# Fixed tracks first, then the vias of the stacked shunts, then the N nets
+# on the free places of a 0.5 um grid.
 
 proc row_y {row y} {
     global ch
     expr {$row eq "A" ? $ch + $y : -$ch - $y}
 }
 
+# Places of the 0.5 um grid from lo to hi that no y of taken comes within
+# 0.5 um of, in row coordinates; the pads beside the array do not reach in
+# here
+proc free_slots {taken lo hi} {
+    set free {}
+    for {set y [expr {ceil($lo * 2) / 2.0}]} {$y <= $hi} {set y [expr {$y + 0.5}]} {
+        set clear 1
+        foreach u $taken {
+            if {abs($u - $y) < 0.499} {set clear 0}
+        }
+        if {$clear} {lappend free $y}
+    }
+    return $free
+}
+
 foreach row {A B} {
-    set used {}
+    set taken($row) {}
     foreach {net y} $fixed($row) {
         set track($row,$net) $y
-        lappend used [row_y $row $y]
-    }
-    set slot 0.5
-    for {set k 0} {$k < 8} {incr k} {
-        if {[info exists track($row,N$k)]} continue
-        while 1 {
-            set y [row_y $row $slot]
-            set clear 1
-            foreach u $used {
-                if {abs($u - $y) < 0.499} {set clear 0}
-            }
-            if {$clear} break
-            set slot [expr {$slot + 0.5}]
-        }
-        if {$slot > $u_w - 0.5} {error "row $row: no track left for N$k"}
-        set track($row,N$k) $slot
-        lappend used $y
+        lappend taken($row) $y
     }
 }
 
-# First place of the 0.5 um grid from lo to hi that no track of the row
-# comes within 0.5 um of; the pads beside the array do not reach in here
-proc free_slot {row lo hi} {
-    global track
-    for {set y [expr {ceil($lo * 2) / 2.0}]} {$y <= $hi} {set y [expr {$y + 0.5}]} {
-        set clear 1
-        foreach name [array names track $row,*] {
-            if {abs($track($name) - $y) < 0.499} {set clear 0}
-        }
-        if {$clear} {return $y}
+# The lower and upper shunt of the stack share one poly gate from the
+# channel. The lower one reaches its D track over row A on a metal3 riser
+# from s_d1, as high on it as the tracks allow, and the upper one its N
+# track on a second riser from s_n0, past the lower one.
+lassign [lsearch -inline -index 0 $row_b stack] - - lower - - upper -
+set w_lo    [width_of $lower]
+set w_hi    [width_of $upper]
+set s_d1    [lindex [free_slots $taken(B) 0.5 [expr {$w_lo - 0.4}]] end]
+if {$s_d1 eq ""} {error "row B: no free place for the via of the lower shunt"}
+lappend taken(B) $s_d1
+set s_n0    [lindex [free_slots $taken(B) [expr {$w_lo + 0.75}] [expr {$track(B,D0) - 1.0}]] 0]
+if {$s_n0 eq ""} {error "row B: no free place for the via of the upper shunt"}
+lappend taken(B) $s_n0
+set s_hi    [vn::snap [expr {max($w_lo + 0.4, $s_n0 - $w_hi / 2.0)}]]
+if {$s_hi + $w_hi + 0.5 > $track(B,D0)} {error "the stacked shunts reach the D0 track"}
+
+# The track of the cascode drain passes over a reference in its own place,
+# so it keeps off the heights of the reference's metal2 and is placed first
+set ref_ys  {}
+if {[lsearch -index 0 $row_a reference] >= 0} {
+    set y_far [expr {$ring_y - $edge - $ch}]
+    foreach offset [list 0.5 1.2 [expr {$r_w + 0.415}] [expr {$c_w + 0.415}]] {
+        lappend ref_ys [expr {$y_far - $offset}]
     }
-    error "row $row: no free place between $lo and $hi um"
+}
+
+foreach row {A B} {
+    set order {}
+    for {set k 0} {$k < $nbits} {incr k} {lappend order $k}
+    if {$row eq "A" && [llength $ref_ys]} {
+        set order [linsert [lrange $order 0 end-1] 0 [expr {$nbits - 1}]]
+    }
+    foreach k $order {
+        if {[info exists track($row,N$k)]} continue
+        set taken_k $taken($row)
+        if {$row eq "A" && "N$k" eq $n_top} {lappend taken_k {*}$ref_ys}
+        set y [lindex [free_slots $taken_k 0.5 [expr {$u_w - 0.5}]] 0]
+        if {$y eq ""} {error "row $row: no track left for N$k"}
+        set track($row,N$k) $y
+        lappend taken($row) $y
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -214,17 +317,6 @@ set row_w   [expr {-$gap}]
 foreach island $row_a {set row_w [expr {$row_w + [island_width $island] + $gap}]}
 set row_half [expr {$row_w / 2.0}]
 set xc      [expr {-$place / 2.0}]        ;# centre of the series pairs
-
-# The lower and upper shunt of the stack share one poly gate from the
-# channel. The lower one reaches its D track over row A on a metal3 riser,
-# and the upper one its N track on a second riser past the lower one.
-lassign [lsearch -inline -index 0 $row_b stack] - - lower - - upper -
-set w_lo    [width_of $lower]
-set w_hi    [width_of $upper]
-set s_d1    [free_slot B 0.5 [expr {$w_lo - 0.4}]]
-set s_n0    [free_slot B [expr {$w_lo + 0.75}] [expr {$track(B,D0) - 1.0}]]
-set s_hi    [vn::snap [expr {max($w_lo + 0.4, $s_n0 - $w_hi / 2.0)}]]
-if {$s_hi + $w_hi + 0.5 > $track(B,D0)} {error "the stacked shunts reach the D0 track"}
 
 # Leftmost x at which a row's net comes up to its track
 proc note_reach {row net cx} {
@@ -262,12 +354,21 @@ proc shunt_stack {x nets} {
 }
 
 proc ladder_row {row x islands} {
-    global u_l d_l gap w_max edge track
+    global u_l d_l gap ring_y ch track x_hole
     foreach island $islands {
-        if {[lindex $island 0] eq "stack"} {
-            shunt_stack $x [lrange $island 1 end]
-            set x [expr {$x + [island_width $island] + $gap}]
-            continue
+        set next [expr {$x + [island_width $island] + $gap}]
+        switch [lindex $island 0] {
+            stack {
+                shunt_stack $x [lrange $island 1 end]
+                set x $next
+                continue
+            }
+            reference {
+                set x_hole [tcl::mathfunc::min {*}[lmap v [list $x [expr {$next - $gap}]] \
+                    {lindex [vn::xy $v 0] 0}]]
+                set x $next
+                continue
+            }
         }
         set nets    [lmap {n d} [concat $island {{}}] {set n}]
         set devices [lrange [lmap {n d} [concat $island {{}}] {set d}] 0 end-1]
@@ -279,7 +380,7 @@ proc ladder_row {row x islands} {
             vn::dummy_tie [lindex [dict get $r gate] 0] $d_l $cl $cr $w -1
             foreach cx [list $cl $cr] {
                 vn::rect li [expr {$cx - 0.085}] [expr {$w - 0.1}] [expr {$cx + 0.085}] \
-                    [expr {$w_max + $edge + 0.17}]
+                    [expr {$ring_y - $ch + 0.17}]
             }
         } else {
             set r [vn::row p $x $w $u_l [llength $devices]]
@@ -292,7 +393,7 @@ proc ladder_row {row x islands} {
                 note_reach $row $net $cx
             }
         }
-        set x [expr {$x + [island_width $island] + $gap}]
+        set x $next
     }
 }
 
@@ -318,14 +419,10 @@ set p_inner [expr {$cell_y - 0.125 - $vn::ring_w}]  ;# inner edge of the P+ ring
 set x_s     [expr {$xs0 + 0.18}]           ;# S riser of the slices
 set x_sd    [expr {$xs0 + 1.20}]           ;# SD riser
 set x_sx    [expr {$xs0 + $xi + 0.18}]     ;# SX riser
-set sx_w    0.60                           ;# SX riser width, grown away from SD
-set sx_past 3.325                          ;# SX riser past its end vias
 set x_tsr   [expr {$p_ring2 - 0.17}]       ;# TS riser, over the shared side
 set x_tsbr  [expr {$x_tsr + 0.70}]         ;# TSB riser
 set y_ts    [row_y A $track(A,TS)]
 set y_sd    [row_y A $track(A,SD)]
-set y_jump  2.60                           ;# S jumper; SX at -y_jump
-set y_md    -2.75                          ;# bottom of the dump device
 
 # Sign rows across x: S line, output column, SX line. The clamps reach one
 # column past the S line below the channel and past the SX line above it.
@@ -334,26 +431,37 @@ set x_q         [expr {$p_ring2 + $edge + $clamp_pitch}]  ;# left edge of the si
 set line_s      [expr {$x_q + $vn::sd / 2}]
 set column_out  [expr {$line_s + $vn::sd + $q_l}]
 set line_sx     [expr {$column_out + $vn::sd + $q_l}]
-set q_ring      [expr {$line_sx + $clamp_pitch + $vn::sd / 2 + $edge + $vn::ring_w}]  ;# outer right edge
+set copy_dx     2.10                       ;# pitch of the sign and clamp copies
 
 # and along y: clamps from y_c0 out, sign rows from y_b to y_t, their
-# heads 1.12 um past y_t
+# heads 1.12 um past y_t. The fewest copies that fit inside the P+ ring
+# are drawn, as long as each clamp still holds a jumper's via.
 set y_c0    0.70
-set y_b     [expr {$y_c0 + $clamp_w / 2 + 0.50}]
-set y_t     [expr {$y_b + $q_w}]
-
 if {$clamp_l > $vn::sd + 2 * $q_l} {
     error "a clamp length of $clamp_l um does not fit between the S and SX lines"
 }
-if {$y_c0 + $clamp_w / 2 < $y_jump + 0.30} {
-    error "clamps of $clamp_w um are too narrow for the S and SX jumpers;\
-        the floorplan needs [expr {2 * ($y_jump + 0.30 - $y_c0)}] um or more"
+for {set copies 1} {$copies <= 3} {incr copies} {
+    set q_fw    [vn::snap [expr {$q_w / $copies}]]            ;# sign switch finger
+    set c_fw    [vn::snap [expr {$clamp_w / 2.0 / $copies}]]  ;# clamp finger
+    set y_b     [expr {$y_c0 + $c_fw + 0.50}]
+    set y_t     [expr {$y_b + $q_fw}]
+    if {$y_c0 + $c_fw < $y_jump + 0.30} {
+        error "sign switches of $q_w um and clamps of $clamp_w um do not fit inside\
+            the P+ ring, which is [format %.2f [expr {2 * $p_inner}]] um tall, in copies\
+            whose clamp fingers reach the jumpers ([expr {$y_jump + 0.30 - $y_c0}] um)"
+    }
+    if {$y_t + 1.12 + $edge <= $p_inner} break
 }
-if {$y_t + 1.12 + $edge > $p_inner} {
-    error "sign switches of $q_w um beyond clamps of $clamp_w um need\
-        [format %.2f [expr {2 * ($y_t + 1.12 + $edge)}]] um inside the P+ ring,\
-        which is [format %.2f [expr {2 * $p_inner}]] um tall"
+if {$copies > 3} {
+    error "sign switches of $q_w um and clamps of $clamp_w um do not fit in three\
+        copies inside the P+ ring, which is [format %.2f [expr {2 * $p_inner}]] um tall"
 }
+if {abs($copies * $q_fw - $q_w) > 1e-6 || abs(2 * $copies * $c_fw - $clamp_w) > 1e-6} {
+    error "sign switches of $q_w um and clamps of $clamp_w um do not split into\
+        $copies copies on the 5 nm grid"
+}
+set q_ring      [expr {$line_sx + ($copies - 1) * $copy_dx + $clamp_pitch + $vn::sd / 2 \
+                     + $edge + $vn::ring_w}]  ;# outer right edge
 
 # Via2 with its metal2 stretched along y, for a via between two close columns
 proc via2_tall {x y} {
@@ -371,49 +479,61 @@ proc via2_tall {x y} {
 # via to its own. MQM and MXM are the image below with the gate nets
 # exchanged, which leaves the lines of both outputs alike.
 
-proc sign_row {to0 to1} {
-    global q_w q_l x_q y_b x_tsr
-    vn::placed 0 $y_b 1 1 {
-        set r [vn::row n $x_q $q_w $q_l 2]
+proc sign_row {dx to0 to1} {
+    global q_fw q_l x_q y_b x_tsr
+    vn::placed $dx $y_b 1 1 {
+        set r [vn::row n $x_q $q_fw $q_l 2]
         foreach cx [dict get $r column] {
-            vn::mcon_strip $cx 0.08 [expr {$q_w - 0.08}]
+            vn::mcon_strip $cx 0.08 [expr {$q_fw - 0.08}]
         }
         lassign [dict get $r gate] g0 g1
-        vn::rect poly [expr {$g1 - $q_l / 2}] $q_w [expr {$g1 + $q_l / 2}] [expr {$q_w + 0.54}]
-        foreach g [list $g0 $g1] edge [list $q_w [expr {$q_w + 0.54}]] to [list $to0 $to1] {
+        vn::rect poly [expr {$g1 - $q_l / 2}] $q_fw [expr {$g1 + $q_l / 2}] [expr {$q_fw + 0.54}]
+        foreach g [list $g0 $g1] edge [list $q_fw [expr {$q_fw + 0.54}]] to [list $to0 $to1] {
             set yc [vn::gate_head $g $q_l $edge 1]
             mcon $g $yc
             vn::via1 $g $yc
-            vn::track $yc [expr {$x_tsr - 0.225}] [expr {$g + 0.16}]
-            vn::via2 $to $yc
+            vn::track $yc [expr {$x_tsr - $dx - 0.225}] [expr {$g + 0.16}]
+            vn::via2 [expr {$to - $dx}] $yc
         }
-        vn::via1 [lindex [dict get $r column] 1] [expr {$q_w / 2}]
+        vn::via1 [lindex [dict get $r column] 1] [expr {$q_fw / 2}]
     }
 }
 
-sign_row $x_tsr $x_tsbr
-vn::placed 0 0 1 -1 {sign_row $x_tsbr $x_tsr}
+# copies, outputs joined on metal2
+set y_out [expr {$y_b + $q_fw / 2}]
+for {set i 0} {$i < $copies} {incr i} {
+    set dx [expr {$i * $copy_dx}]
+    sign_row $dx $x_tsr $x_tsbr
+    vn::placed 0 0 1 -1 {sign_row $dx $x_tsbr $x_tsr}
+}
+foreach y [list $y_out [expr {-$y_out}]] {
+    vn::rect metal2 [expr {$column_out - 0.16}] [expr {$y - 0.16}] \
+        [expr {$column_out + ($copies - 1) * $copy_dx + 0.16}] [expr {$y + 0.16}]
+}
 
 foreach x [list $x_tsr $x_tsbr] {
     vn::riser $x [expr {-$y_t - 1.125}] [expr {$y_t + 1.125}]
 }
 
 # S and SX lines through both rows
-foreach x [list $line_s $line_sx] {
-    vn::rect metal1 [expr {$x - 0.115}] [expr {0.02 - $y_t}] [expr {$x + 0.115}] [expr {$y_t - 0.02}]
+for {set i 0} {$i < $copies} {incr i} {
+    foreach x [list $line_s $line_sx] {
+        set x [expr {$x + $i * $copy_dx}]
+        vn::rect metal1 [expr {$x - 0.115}] [expr {0.02 - $y_t}] [expr {$x + 0.115}] [expr {$y_t - 0.02}]
+    }
 }
 
 # ---------------------------------------------------------------------------
 # Clamps
 # ---------------------------------------------------------------------------
 # MLS sits above the channel with its middle column on the SX line and S
-# on its outer columns, in two fingers of half the width. Its gates are
+# on its outer columns, in two fingers of half the copy's width. Its gates are
 # strapped on the channel side and contacted under the S line. MLX is the
 # same drawing turned about the output column on the channel.
 
 proc clamp {} {
-    global clamp_w clamp_l clamp_pitch y_c0 line_s line_sx
-    set w [expr {$clamp_w / 2}]
+    global c_fw clamp_l clamp_pitch y_c0 line_s line_sx
+    set w $c_fw
     set l $clamp_l
     vn::placed 0 $y_c0 1 1 {
         set r [vn::row n [expr {$line_sx - $clamp_pitch - $vn::sd / 2}] $w $l 2]
@@ -432,20 +552,27 @@ proc clamp {} {
     }
 }
 
-clamp
-vn::placed [expr {2 * $column_out}] 0 -1 -1 {clamp}
-
-# S and SX jumpers from the slice risers; each joins its line and the
-# clamp column beyond the other line
-vn::via2 $x_s $y_jump
-vn::track $y_jump [expr {$x_s - 0.225}] [expr {$line_sx + $clamp_pitch + 0.16}]
-foreach x [list $line_s [expr {$line_sx + $clamp_pitch}]] {
-    vn::via1 $x $y_jump
+for {set i 0} {$i < $copies} {incr i} {
+    set dx [expr {$i * $copy_dx}]
+    vn::placed $dx 0 1 1 {clamp}
+    vn::placed [expr {2 * $column_out + $dx}] 0 -1 -1 {clamp}
 }
+
+# S and SX jumpers from the slice risers; each joins its lines and the
+# clamp columns beyond the other line
+set dx_last [expr {($copies - 1) * $copy_dx}]
+vn::via2 $x_s $y_jump
+vn::track $y_jump [expr {$x_s - 0.225}] [expr {$line_sx + $dx_last + $clamp_pitch + 0.16}]
 vn::via2 $x_sx [expr {-$y_jump}]
-vn::track [expr {-$y_jump}] [expr {$x_s - 0.225}] [expr {$line_sx + 0.16}]
-foreach x [list [expr {$line_s - $clamp_pitch}] $line_sx] {
-    vn::via1 $x [expr {-$y_jump}]
+vn::track [expr {-$y_jump}] [expr {$x_s - 0.225}] [expr {$line_sx + $dx_last + 0.16}]
+for {set i 0} {$i < $copies} {incr i} {
+    set dx [expr {$i * $copy_dx}]
+    foreach x [list $line_s [expr {$line_sx + $clamp_pitch}]] {
+        vn::via1 [expr {$x + $dx}] $y_jump
+    }
+    foreach x [list [expr {$line_s - $clamp_pitch}] $line_sx] {
+        vn::via1 [expr {$x + $dx}] [expr {-$y_jump}]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -587,28 +714,39 @@ vn::rect metal3 $x_sxl $y_sxlo [expr {$x_sxl + $sx_w}] $y_sxhi
 # ---------------------------------------------------------------------------
 # Reference and cascode
 # ---------------------------------------------------------------------------
-# Under the stacked shunts, side by side on the ring: MR with its sources
-# on the ring, then MC, gates up. XR joins their middle columns and N7 the
-# outer MC columns on metal2 below the tracks; N7 rises on metal3 to its
-# track.
+# Side by side on the ring: MR with its sources on the ring, then MC, gates
+# towards the channel. XR joins their middle columns and the cascode drain
+# the outer MC columns on metal2; the drain rises on metal3 to its N
+# track. They sit under the stacked shunts, or in their own place at the
+# left end of row A, drawn there in the image of row B's frame (sy = -1).
 
-set x_hole  [expr {$row_half - [island_width {VDD dummy VDD}] - $place}]  ;# left edge of the stack
+if {[info exists x_hole]} {
+    set ref_row A
+    set sy      -1
+    set top     [expr {-$ch}]
+    set crossing [list A,$n_top]
+} else {
+    set ref_row B
+    set sy      1
+    set x_hole  [expr {$row_half - [island_width {VDD dummy VDD}] - $place}]  ;# left edge of the stack
+    set top     [expr {-$ch - $s_hi - $w_hi - 0.13}]
+    set crossing [array names track B,*]
+}
 set r_wd    [expr {2 * $r_l + 3 * $vn::sd}]
 set c_wd    [expr {2 * $c_l + 3 * $vn::sd}]
 set r_x0    [expr {$x_hole + 0.6}]
 set c_x0    [expr {$r_x0 + $r_wd + 0.6}]
-set r_bot   [expr {-$ch - $w_max}]
+set r_bot   [expr {$edge - $ring_y}]
 set y_xr    [expr {$r_bot + 0.5}]
 set y_mc    [expr {$r_bot + 1.2}]
-set y_n7    [row_y B $track(B,N7)]
-set hi_bot  [expr {-$ch - $s_hi - $w_hi - 0.13}]
+set y_n7    [expr {$sy * [row_y $ref_row $track($ref_row,$n_top)]}]
 if {$c_x0 + $c_wd > $x_hole + $place - $gap - 0.6 ||
-        $r_bot + max($r_w, $c_w) + 0.9 > $hi_bot} {
-    error "the reference and cascode do not fit under the stacked shunts"
+        $r_bot + max($r_w, $c_w) + 0.9 > $top} {
+    error "the reference and cascode do not fit in their place"
 }
-foreach name [array names track B,*] {
+foreach name $crossing {
     foreach y [list $y_xr $y_mc [expr {$r_bot + $r_w + 0.415}] [expr {$r_bot + $c_w + 0.415}]] {
-        if {abs([row_y B $track($name)] - $y) < 0.5} {
+        if {abs($sy * [row_y $ref_row $track($name)] - $y) < 0.5} {
             error "the reference and cascode wiring meets the $name track"
         }
     }
@@ -630,57 +768,64 @@ proc strap_up {g0 g1 l w port} {
     vn::pin $port metal2 [expr {$g0 - 0.16}] [expr {$yc - 0.16}] [expr {$g0 + 0.16}] [expr {$yc + 0.16}]
 }
 
-# reference mirror
-vn::placed $r_x0 $r_bot 1 1 {
-    set r [vn::row p 0 $r_w $r_l 2]
-    lassign [dict get $r column] c0 c1 c2
-    strap_up {*}[dict get $r gate] $r_l $r_w VBP
-    vn::mcon_strip $c1 0.08 [expr {$r_w - 0.08}]
-    vn::via1 $c1 [expr {$y_xr - $r_bot}]
-    foreach c [list $c0 $c2] {
-        vn::rect li [expr {$c - 0.085}] [expr {-$edge - 0.1}] [expr {$c + 0.085}] 0
+# reference mirror and cascode
+vn::placed 0 0 1 $sy {
+    vn::placed $r_x0 $r_bot 1 1 {
+        set r [vn::row p 0 $r_w $r_l 2]
+        lassign [dict get $r column] c0 c1 c2
+        strap_up {*}[dict get $r gate] $r_l $r_w VBP
+        vn::mcon_strip $c1 0.08 [expr {$r_w - 0.08}]
+        vn::via1 $c1 [expr {$y_xr - $r_bot}]
+        foreach c [list $c0 $c2] {
+            vn::rect li [expr {$c - 0.085}] [expr {-$edge - 0.1}] [expr {$c + 0.085}] 0
+        }
     }
-}
 
-# cascode
-vn::placed $c_x0 $r_bot 1 1 {
-    set r [vn::row p 0 $c_w $c_l 2]
-    lassign [dict get $r column] c0 c1 c2
-    strap_up {*}[dict get $r gate] $c_l $c_w VBC
-    foreach c [list $c0 $c1 $c2] {
-        vn::mcon_strip $c 0.08 [expr {$c_w - 0.08}]
+    # cascode
+    vn::placed $c_x0 $r_bot 1 1 {
+        set r [vn::row p 0 $c_w $c_l 2]
+        lassign [dict get $r column] c0 c1 c2
+        strap_up {*}[dict get $r gate] $c_l $c_w VBC
+        foreach c [list $c0 $c1 $c2] {
+            vn::mcon_strip $c 0.08 [expr {$c_w - 0.08}]
+        }
+        vn::via1 $c1 [expr {$y_xr - $r_bot}]
+        vn::via1 $c0 [expr {$y_mc - $r_bot}]
+        vn::via1 $c2 [expr {$y_mc - $r_bot}]
+        vn::track [expr {$y_mc - $r_bot}] [expr {$c0 - 0.16}] [expr {$c2 + 0.16}]
+        vn::via2 $c0 [expr {$y_mc - $r_bot}]
+        vn::riser $c0 [expr {$y_mc - $r_bot - 0.17}] [expr {$y_n7 - $r_bot + 0.17}]
+        vn::via2 $c0 [expr {$y_n7 - $r_bot}]
     }
-    vn::via1 $c1 [expr {$y_xr - $r_bot}]
-    vn::via1 $c0 [expr {$y_mc - $r_bot}]
-    vn::via1 $c2 [expr {$y_mc - $r_bot}]
-    vn::track [expr {$y_mc - $r_bot}] [expr {$c0 - 0.16}] [expr {$c2 + 0.16}]
-    vn::via2 $c0 [expr {$y_mc - $r_bot}]
-    vn::riser $c0 [expr {$y_mc - $r_bot - 0.17}] [expr {$y_n7 - $r_bot + 0.17}]
-    vn::via2 $c0 [expr {$y_n7 - $r_bot}]
+    vn::track $y_xr [expr {$r_x0 + $vn::sd + $r_l + $vn::sd / 2 - 0.16}] \
+        [expr {$c_x0 + $vn::sd + $c_l + $vn::sd / 2 + 0.16}]
 }
-vn::track $y_xr [expr {$r_x0 + $vn::sd + $r_l + $vn::sd / 2 - 0.16}] \
-    [expr {$c_x0 + $vn::sd + $c_l + $vn::sd / 2 + 0.16}]
 
 # ---------------------------------------------------------------------------
 # Tracks and risers
 # ---------------------------------------------------------------------------
-# D and SD tracks start at their first column; the N tracks span the array.
+# D and SD tracks start at their first column; the N tracks span the array,
+# past the reference's place only where the cascode drain meets its track.
 
 foreach row {A B} {
     foreach name [array names track $row,*] {
         set net [lindex [split $name ,] 1]
         set y [row_y $row $track($name)]
+        set x1 [expr {-$x_span}]
+        if {$row eq $ref_row && $sy < 0} {
+            set x1 [expr {$net eq $n_top ? $c_x0 + $vn::sd / 2 - 0.225 : $x_hole + $place - $gap}]
+        }
         switch -glob $net {
             D*      {vn::track $y [expr {$reach($name) - 0.16}] [expr {$xs0 + 0.85}]}
             SD      {vn::track $y [expr {$reach($name) - 0.16}] [expr {$x_sd + 0.23}]}
             TS      {}
-            default {vn::track $y [expr {-$x_span}] $x_span}
+            default {vn::track $y $x1 $x_span}
         }
     }
 }
 
-for {set k 0} {$k < 8} {incr k} {
-    set x  [expr {-10.5 + 3.0 * $k}]
+for {set k 0} {$k < $nbits} {incr k} {
+    set x  [expr {3.0 * ($k - ($nbits - 1) / 2.0)}]
     set ya [row_y A $track(A,N$k)]
     set yb [row_y B $track(B,N$k)]
     vn::riser $x [expr {$yb - 0.17}] [expr {$ya + 0.17}]
@@ -716,9 +861,9 @@ vn::rect nsubdiff $n_left -0.17 $tap_r 0.17
 vn::rect li $n_left -0.17 $tap_r 0.17
 vn::rect nsubdiffc [expr {$n_left + $vn::ring_w + 0.12}] -0.085 [expr {$tap_r - 0.12}] 0.085
 
-vn::pin VDD metal1 $n_left -10.0 [expr {$n_left + $vn::ring_w}] -9.6
+set y_vdd [expr {max(-10.0, 0.5 - $ring_y)}]
+vn::pin VDD metal1 $n_left $y_vdd [expr {$n_left + $vn::ring_w}] [expr {$y_vdd + 0.4}]
 vn::pin VSS metal1 [expr {-$row_half + 0.2}] -0.2 [expr {-$row_half + 0.6}] 0.2
-set y_out [expr {$y_b + $q_w / 2}]
 foreach name {OUTP OUTM} y [list $y_out [expr {-$y_out}]] {
     vn::crect metal2 $column_out $y $vn::pad1_w 1.0
     vn::pin $name metal2 [expr {$column_out - 0.16}] [expr {$y - 0.5}] [expr {$column_out + 0.16}] [expr {$y + 0.5}]

@@ -9,20 +9,15 @@ namespace eval vitalnoise::dac {
     variable seeds   {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
     variable jobs    [expr {min(6, max(2, [vitalnoise::cores]))}]
 
-    # magnitude bits that the benches drive, and the codes of the bits deck
-    variable nbits     8
-    variable bit_codes {0 1 2 4 8 16 32 64 128 127 255}
-
     # limits: full scale at the range corner against the sizer's, and the
     # sigma of the MSB step error against the sizer's rms
     variable range_band  0.05
     variable msb_band    0.30
     variable spread_band 0.35
 
-    # the trim's gain in the deciding latch, bisected at gain_code, against
-    # the sizer's within gain_band; gain_span and gain_halvings set the
-    # bisection's window around the prediction and its steps
-    variable gain_code     128
+    # the trim's gain in the deciding latch, bisected at the MSB alone,
+    # against the sizer's within gain_band; gain_span and gain_halvings set
+    # the bisection's window around the prediction and its steps
     variable gain_band     0.03
     variable gain_span     0.25
     variable gain_halvings 11
@@ -103,6 +98,30 @@ proc vitalnoise::dac::miss_met {share target} {
 }
 
 # ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+# The MSB alone and full scale of a trim of NBITS
+proc vitalnoise::dac::msb_code {nbits} {
+    expr {1 << ([vitalnoise::trim_bit_count $nbits "dac: trim"] - 1)}
+}
+
+proc vitalnoise::dac::full_code {nbits} {
+    expr {(1 << [vitalnoise::trim_bit_count $nbits "dac: trim"]) - 1}
+}
+
+# Codes of benches/trim_dac_bits.sp in its order: 0, each bit alone, the
+# code under the MSB and full scale. With two bits the code under the MSB
+# is bit 0 alone and stands once.
+proc vitalnoise::dac::bit_codes {nbits} {
+    set msb [msb_code $nbits]
+    set codes {0}
+    for {set code 1} {$code <= $msb} {incr code $code} {lappend codes $code}
+    if {$msb - 1 ni $codes} {lappend codes [expr {$msb - 1}]}
+    lappend codes [full_code $nbits]
+}
+
+# ---------------------------------------------------------------------------
 # Bench output
 # ---------------------------------------------------------------------------
 # Lines that do not start with the bench's keyword are ngspice's own and
@@ -110,7 +129,7 @@ proc vitalnoise::dac::miss_met {share target} {
 
 # "dac SIGN CODE I(OUTP) I(OUTM) V(OUTP) V(OUTM)" of benches/trim_dac.sp
 # as a dict by sign (1, 0) of the rows of codes 0..COUNT-1
-proc vitalnoise::dac::parse_transfer {text source {count 256}} {
+proc vitalnoise::dac::parse_transfer {text source count} {
     set rows [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -238,8 +257,8 @@ proc vitalnoise::dac::unselected {currents} {
 # of the steps that the bits make alone. A DAC of bits that add has only
 # the steps where one bit turns on and the bits below it off.
 proc vitalnoise::dac::sample_figures {currents nbits} {
-    set top [expr {(1 << $nbits) - 1}]
-    set msb [expr {1 << ($nbits - 1)}]
+    set top [full_code $nbits]
+    set msb [msb_code $nbits]
     foreach code [list 0 $top $msb [expr {$msb - 1}]] {
         if {![dict exists $currents $code]} {error "sample: no current at code $code"}
         need_number [dict get $currents $code] "sample code $code"
@@ -384,6 +403,8 @@ proc vitalnoise::dac::read_sizes {kit file corners} {
         if {![dict exists $trim $key]} {error "dac $kit: $file: trim($key) is missing"}
         need_number [dict get $trim $key] "dac $kit: $file: trim($key)"
     }
+    dict set trim trim_nbits [vitalnoise::trim_bit_count [dict get $trim trim_nbits] \
+        "dac $kit: $file: trim(trim_nbits)"]
     if {![dict exists $trim trim_range_corner]} {
         error "dac $kit: $file: trim(trim_range_corner) is missing"
     }
@@ -582,7 +603,8 @@ proc vitalnoise::dac::transfer_part {kit corners inputs out} {
     set result [dict create]
     foreach corner $corners {
         set dir [file join $out $corner transfer]
-        set table [parse_transfer {*}[lines $dir trim_dac.txt]]
+        set table [parse_transfer {*}[lines $dir trim_dac.txt] \
+            [expr {[full_code [dict get $inputs trim trim_nbits]] + 1}]]
         set gm [dict get $inputs corners $corner gm_pair]
         set record [dict create run [relative $dir] gm $gm]
         foreach sign {1 0} other {0 1} {
@@ -600,15 +622,15 @@ proc vitalnoise::dac::transfer_part {kit corners inputs out} {
     return $result
 }
 
-# The balance at gain_code, the MSB alone, TS high, bisected at each corner
-# after one forced prior, against the sizer's MSB gain times that code's
-# current into OUTP in reset (the transfer run) over gm_pair
+# The balance at the MSB alone, TS high, bisected at each corner after one
+# forced prior, against the sizer's MSB gain times that code's current into
+# OUTP in reset (the transfer run) over gm_pair
 proc vitalnoise::dac::gain_part {kit corners inputs transfer out} {
     variable jobs
-    variable gain_code
     variable gain_span
     variable gain_halvings
     set deck [file join $vitalnoise::root benches trim_balance.sp]
+    set gain_code [msb_code [dict get $inputs trim trim_nbits]]
     set queue {}
     set expected [dict create]
     foreach corner $corners {
@@ -659,9 +681,8 @@ proc vitalnoise::dac::gain_figures {balance static gain} {
 proc vitalnoise::dac::mismatch_part {kit corners inputs out} {
     variable jobs
     variable seeds
-    variable bit_codes
-    variable nbits
     variable msb_band
+    set nbits [dict get $inputs trim trim_nbits]
     set deck [file join $vitalnoise::root benches trim_dac_bits.sp]
     set queue {}
     foreach corner $corners {
@@ -679,7 +700,7 @@ proc vitalnoise::dac::mismatch_part {kit corners inputs out} {
         set samples {}
         foreach seed $seeds {
             set dir [file join $out $corner mismatch seed$seed]
-            set currents [parse_bits {*}[lines $dir trim_dac_bits.txt] $bit_codes]
+            set currents [parse_bits {*}[lines $dir trim_dac_bits.txt] [bit_codes $nbits]]
             lappend samples [dict merge [dict create seed $seed] [sample_figures $currents $nbits]]
         }
         set figures [mismatch_figures $samples $predicted $msb_band]
@@ -1020,6 +1041,7 @@ proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max r
     variable seeds
     variable model_passes
     set trim [dict get $inputs trim]
+    set msb [msb_code [dict get $trim trim_nbits]]
     set target [dict get $vitalnoise::trim::defaults target]
     set corners [dict keys $transfer]
     set loop_corners [dict keys $loop]
@@ -1070,7 +1092,7 @@ proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max r
 
     # gain
     lappend lines "" "Table 4a holds the trim in the deciding latch against Table 4: the balancing\
-        input at code $vitalnoise::dac::gain_code, TS = 1, bisected after one forced prior by\
+        input at code $msb, TS = 1, bisected after one forced prior by\
         benches/trim_balance.sp, against the code's current of Table 4 over gm_pair times the\
         sizer's MSB gain of that corner. The ratio is held within\
         [format %.0f [expr {100 * $vitalnoise::dac::gain_band}]] %, which a gain taken as one\
@@ -1084,13 +1106,14 @@ proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max r
             [dict get $g run]]
     }
     lappend lines {*}[vitalnoise::size::rst_table "Table 4a. Trim in the deciding latch at code\
-        $vitalnoise::dac::gain_code" [list Corner "current / gm (mV)" "sizer's gain" \
+        $msb" [list Corner "current / gm (mV)" "sizer's gain" \
             "predicted (mV)" "bisected (mV)" "measured gain" "bisected / predicted" "within band" \
             run] $rows]
 
     # mismatch
     lappend lines "" "3.3 Mismatch" "~~~~~~~~~~~~" "" \
-        "Table 5 gives the step error at the MSB transition, (I(128) - I(127)) / LSB - 1, over\
+        "Table 5 gives the step error at the MSB transition, (I($msb) - I([expr {$msb - 1}])) / LSB - 1,\
+        over\
         [llength $seeds] mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) of\
         benches/trim_dac_bits.sp at TS = 1. The sample sigma is held within\
         [format %.0f [expr {100 * $msb_band}]] % of the sizer's rms of\
@@ -1100,7 +1123,7 @@ proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max r
     set rows {}
     foreach corner [dict keys $mismatch] {
         set m [dict get $mismatch $corner]
-        set nominal [lindex [dict get $transfer $corner 1 dnl] 127]
+        set nominal [lindex [dict get $transfer $corner 1 dnl] [expr {$msb - 1}]]
         lappend rows [list $corner [format %+.2f $nominal] [format %+.2f [dict get $m msb_mean]] \
             [format %.2f [dict get $m msb_sigma]] [format %.2f [dict get $m msb_rms]] \
             [format %.2f [dict get $m ratio]] [expr {[dict get $m met] ? "met" : "missed"}] \
@@ -1220,16 +1243,13 @@ proc vitalnoise::dac::range_cell {record corner range_corner trim} {
 
 proc vitalnoise::dac::main {kit} {
     variable corners
-    variable nbits
     vitalnoise::load_kit $kit
     if {$kit ne "sky130"} {error "dac $kit: vn_trim is generated for sky130 only"}
     set out [file join $vitalnoise::root build $kit dac]
     set inputs [read_sizes $kit [file join [snapshot $kit $out] sizes.tcl] \
         [lmap c [vitalnoise::corners $kit] {dict get $c name}]]
     set trim [dict get $inputs trim]
-    if {[dict get $trim trim_nbits] != $nbits} {
-        error "dac $kit: the sizes file has [dict get $trim trim_nbits] bits; the benches drive $nbits"
-    }
+    vitalnoise::trim_bits_match [dict get $trim trim_nbits] [netlists $out] "dac $kit"
     set range_corner [dict get $trim trim_range_corner]
     set transfer_corners [lmap c [vitalnoise::corners $kit] {dict get $c name}]
     set ratio_max [dict get [vitalnoise::size::spec [vitalnoise::limits $kit] trimmed_yield] \
@@ -1246,7 +1266,8 @@ proc vitalnoise::dac::main {kit} {
     set start [clock milliseconds]
     set gain [gain_part $kit $transfer_corners $inputs $transfer $out]
     dict set times gain [seconds $start]
-    puts [format "dac %s: gain at code %d, bisected at %s (%.0f s)" $kit $vitalnoise::dac::gain_code \
+    puts [format "dac %s: gain at code %d, bisected at %s (%.0f s)" $kit \
+        [msb_code [dict get $trim trim_nbits]] \
         [join $transfer_corners {, }] [dict get $times gain]]
 
     set start [clock milliseconds]

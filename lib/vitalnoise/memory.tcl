@@ -17,13 +17,23 @@ namespace eval vitalnoise::memory {
     # the shift allowed between priors forced high and forced low
     variable limit 50e-6
 
-    # codes and corners of the full table
-    variable codes {0 16 128 255}
+    # inner code of the full table, under the MSB
+    variable inner 16
 }
 
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
+
+# Codes of the full table for a trim of NBITS: 0, the inner code where it
+# lies under the MSB, the MSB alone and full scale
+proc vitalnoise::memory::codes {nbits} {
+    variable inner
+    set msb [vitalnoise::dac::msb_code $nbits]
+    set codes {0}
+    if {$inner < $msb} {lappend codes $inner}
+    lappend codes $msb [vitalnoise::dac::full_code $nbits]
+}
 
 # Key of a case in signoff/pending
 proc vitalnoise::memory::key {corner code sign} {
@@ -92,6 +102,14 @@ proc vitalnoise::memory::measure {kit inputs cases netlists out {jobs ""}} {
     variable narrow
     if {$jobs eq ""} {set jobs [vitalnoise::cores]}
     if {![llength $cases]} {error "memory: no cases"}
+    set full [vitalnoise::dac::full_code [vitalnoise::trim_bits_match \
+        [dict get $inputs trim trim_nbits] $netlists memory]]
+    foreach case $cases {
+        set code [lindex $case 1]
+        if {![string is digit -strict $code] || $code > $full} {
+            error "memory: code '$code' of case '$case' is not one of 0 to $full"
+        }
+    }
 
     set queue {}
     foreach case $cases {
@@ -171,7 +189,6 @@ proc vitalnoise::memory::table {result corners codes title} {
 
 # Every code and sign at every corner on the extracted cells
 proc vitalnoise::memory::main {kit} {
-    variable codes
     variable priors
     variable limit
     vitalnoise::load_kit $kit
@@ -189,6 +206,7 @@ proc vitalnoise::memory::main {kit} {
             error "memory $kit: $netlist is missing; make extracted writes it"
         }
     }
+    set codes [codes [dict get $inputs trim trim_nbits]]
     set cases {}
     foreach corner $corners {
         foreach code $codes {

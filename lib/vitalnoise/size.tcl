@@ -1439,10 +1439,8 @@ proc vitalnoise::size::gains_of {full_balance mid_balance full_current mid_curre
 # where a correction on the mean of tt_lv and ss_lv_cold left a gap of
 # 2.1 LSB at ss_lv_cold.
 
-# Deck of each bit alone into OUTP, latch in reset. It is written for the
-# sized bit count; benches/trim_dac_bits.sp, which the dac command runs,
-# drives the eight bits that the layout draws, and would refuse a sizing
-# of another count before the check could judge it.
+# Deck of each bit alone into OUTP, latch in reset, written for the sized
+# bit count
 proc vitalnoise::size::trim_bits_deck {bits} {
     set pins {}
     for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {lappend pins T$k}
