@@ -56,6 +56,15 @@ first two rows are of commit b88207f, before the tool existed.
    * - the faults of the sign-off run of that run
      - 203
      - 298
+   * - ``bash .ci/run`` in all, commit e538dfe (8 cores, shared with a memory run on three of them)
+     - 1980
+     - not run
+   * - ``make test`` of that run
+     - 1979
+     - not run
+   * - the faults of the sign-off run of that run
+     - 349
+     - not run
 
 The own tests take most of the CI time, and they run one after the other, so two cores are not much
 slower than eight. The tables run six corners side by side and gain from more cores. Every ngspice
