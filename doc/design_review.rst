@@ -400,9 +400,9 @@ whose review ran while the generator was being changed. Table 6 lists both with 
      - The decision bench's resolving level; the readout's issue holds its switching level.
 
 The reviews also ran, and found to close: the headroom of MR, MC and the shunts at ss_lv_cold and
-sf_lv_cold at full scale (least margins 87 mV, 23 mV and 157 mV at ss_lv_cold; MC's least is 13 mV
-at ss_lv_hot), the leakage at 85 C (at most 0.003 LSB into an output at code 0; bit 0 is 0.91 LSB
-at ss_lv_hot with and without junction areas, its shortfall being W3), the range (30.77 mV against
-28.05 mV at sf_lv_cold), the decision time with the trim attached (at most 24.5 ns at ff_hv_hot),
-the supply current at tt (7.17 uA with the trim), TS changes (within 0.9 uV) and the memory at
-codes 0, 16 and 128 at every corner (at most 13.2 uV after twelve priors).
+sf_lv_cold at full scale (least margins 87 mV, 23 mV and 157 mV at ss_lv_cold; MC's least is 13 mV at
+ss_lv_hot), the leakage at 85 C (at most 0.003 LSB into an output at code 0; bit 0 is 0.91 LSB at
+ss_lv_hot with and without junction areas, its shortfall being W3), the range (30.77 mV against 28.05 mV
+at sf_lv_cold), the decision time with the trim attached, on the schematic (at most 24.5 ns at
+ff_hv_hot), the supply current at tt (7.17 uA with the trim), TS changes (within 0.9 uV) and the memory
+at codes 0, 16 and 128 at every corner (at most 13.2 uV after twelve priors).

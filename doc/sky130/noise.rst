@@ -5,10 +5,11 @@ SKY130 latch: input noise and transient noise sources
 --------
 
 The bit of the latch is decided by device noise at the moment that CLK falls. ``vitalnoise noise
-sky130`` gives sigma_n, the input-referred noise that decides the bit, at every corner of the locked
-limits, and sizes the transient sources that stand in for device noise in the benches, since ngspice
-devices are silent in .tran. The figures of this document come from ``bin/vitalnoise noise sky130``
-and ``tclsh tests/all.tcl -file sources.test``, both run on 2026-12-22 on the committed cells.
+sky130`` gives sigma_n of vn_latch and vn_bias with 20 fF on each output, without vn_trim, at every
+corner of the locked limits. vn_trim on the outputs lowers sigma_n in the assembled source, which is not
+given here. The command also sizes the transient sources that stand in for device noise in the benches,
+since ngspice devices are silent in .tran. The figures of this document come from ``bin/vitalnoise noise
+sky130`` and ``tclsh tests/all.tcl -file sources.test``, both run on 2026-12-22 on the committed cells.
 
 2 sigma_n from .noise
 ---------------------
@@ -25,7 +26,8 @@ output capacitance.
 Table 1 gives sigma_n and its parts at every corner, with the prediction of the sizer (eq. (12) of
 the paper from the device tables, doc/sky130/sizing.rst) after the slash.
 
-.. list-table:: Table 1. sigma_n at the latch input, .noise / sizer
+.. list-table:: Table 1. sigma_n at the latch input, .noise / sizer: vn_latch and vn_bias with 20 fF
+   on each output, without vn_trim
    :header-rows: 1
 
    * - Corner

@@ -88,21 +88,23 @@ Table S4 in Sec. 6 lists the candidates with the figure that decided each.
 4 Trim
 ------
 
-The trim is sized by lib/vitalnoise/trim.tcl. Its range is 4 sigma_os plus 50 uV of systematic offset
-(the limit of tests/offset.test) at every corner, converted to current with the pair gm. The corner
-of most gm needs the largest current, and the full scale is set there. That corner is sf_lv_cold
-(38.2 uS), by 1 % ahead of ss_lv_cold (37.8 uS), which the plan named as range-critical. The LSB, the bit count, the
-loop's window W and dead band D are chosen together: for each LSB of 0.3, 0.25, 0.2 and 0.15 sigma_n
-(the least sigma_n of any corner) and each W of 63 to 511, D follows from the rule that a code within
-LSB/2 of balance is held and one 0.4 sigma_n away is left, with the count's spread sqrt(W)/2 counted.
-A window-level model of rtl/trim_search.v then runs acquisition and 40 tracking windows over 2000
-offsets spread across the range with 20 mismatch samples of the DAC, and the cheapest combination
-whose misses stay within 1 % is kept. The DAC is an M-2M current-division ladder, solved as a network
-with sampled unit errors, and its unit is the smallest of a list of sizes that keeps misses within
-0.5 %. No worst-case DNL bound and no monotonicity rule is applied (review T2); the largest gap and the
-DNL at the MSB transition are reported. Tables S5 and S6 give the result. tests/trim.test holds the
-one-window error of the model to the closed-form binomial value, and tests/rtl.test holds the model's
-miss share to the RTL's.
+The trim is sized by lib/vitalnoise/trim.tcl. sigma_n in this section is the sizer's sigma_n of vn_latch
+and vn_bias with 20 fF on each output, without vn_trim (Table S3); the LSB over sigma_n and the miss
+rates use it, and in the assembled source the LSB is a larger share of sigma_n than given. Its range is
+4 sigma_os plus 50 uV of systematic offset (the limit of tests/offset.test) at every corner, converted
+to current with the pair gm. The corner of most gm needs the largest current, and the full scale is set
+there. That corner is sf_lv_cold (38.2 uS), by 1 % ahead of ss_lv_cold (37.8 uS), which the plan named
+as range-critical. The LSB, the bit count, the loop's window W and dead band D are chosen together: for
+each LSB of 0.3, 0.25, 0.2 and 0.15 sigma_n (the least sigma_n of any corner) and each W of 63 to 511, D
+follows from the rule that a code within LSB/2 of balance is held and one 0.4 sigma_n away is left, with
+the count's spread sqrt(W)/2 counted. A window-level model of rtl/trim_search.v then runs acquisition
+and 40 tracking windows over 2000 offsets spread across the range with 20 mismatch samples of the DAC,
+and the cheapest combination whose misses stay within 1 % is kept. The DAC is an M-2M current-division
+ladder, solved as a network with sampled unit errors, and its unit is the smallest of a list of sizes
+that keeps misses within 0.5 %. No worst-case DNL bound and no monotonicity rule is applied (review T2);
+the largest gap and the DNL at the MSB transition are reported. Tables S5 and S6 give the result.
+tests/trim.test holds the one-window error of the model to the closed-form binomial value, and
+tests/rtl.test holds the model's miss share to the RTL's.
 
 Each unit's mismatch follows its own gm/ID, read from the PMOS tables at its nominal current at the
 coldest corner: about 21 at the few nA of the bottom units and 18 at the half uA of the MSB shunt (the

@@ -42,14 +42,16 @@ Table 1 lists the ports of rtl/trim_search.v.
 -----------------
 
 The sizer (doc/sky130/sizing.rst, Sec. 4 and Tables S5 and S6) sets 8 magnitude bits, W = 127 and
-D = 13. It sizes them with the LSB that the deciding latch sees at the top of the range, 0.22 to
-0.25 sigma_n over the corners, larger than the current over the pair gm at the reset point because
-the pair's transfer compresses there. The Icarus tests of tests/rtl.test run the loop at these values
-with an LSB of 0.23 sigma_n (tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a run of
-``tclsh tests/all.tcl -file rtl.test`` on 2026-12-23. A miss is a residual over 0.4 sigma_n.
-Directed tests hold the window's thresholds (rtl-10.*): with W = 127 and D = 13 a window of 51 to 76
-ones holds the code, and one count past either edge steps it, toward TS low above the band and toward
-TS high below it, in both signs.
+D = 13. It sizes them with the LSB that the deciding latch sees at the top of the range, 0.22 to 0.25
+sigma_n over the corners, larger than the current over the pair gm at the reset point because the pair's
+transfer compresses there. sigma_n here is that of vn_latch and vn_bias with 20 fF on each output,
+without vn_trim (Table S3 of doc/sky130/sizing_tables.rst); the LSB over sigma_n and the miss rates of
+this section use it, and in the assembled source the LSB is a larger share of sigma_n than given. The
+Icarus tests of tests/rtl.test run the loop at these values with an LSB of 0.23 sigma_n
+(tests/cases/rtl/loop.tcl). Table 2 gives their miss rates from a run of ``tclsh tests/all.tcl -file
+rtl.test`` on 2026-12-23. A miss is a residual over 0.4 sigma_n. Directed tests hold the window's
+thresholds (rtl-10.*): with W = 127 and D = 13 a window of 51 to 76 ones holds the code, and one count
+past either edge steps it, toward TS low above the band and toward TS high below it, in both signs.
 
 .. list-table:: Table 2. Miss rates of the loop with the behavioural comparator
    :header-rows: 1
@@ -193,16 +195,16 @@ the same total, 17.74 fF and 17.75 fF, which brings the offset at code zero to 1
 high and low) at tt and 5.7 uV and 4.7 uV at ss_lv_cold. The cell is 114.215 um by 37.570 um
 (4291 um2) and passes drc, lvs and pex in ``signoff run signoff/source_sky130.toml``.
 
-The trim acts in the deciding latch, where the pair's transfer has left the reset point, more
-strongly than its current over the pair gm in reset (fourth review, M2: 6 % to 14 % at code 255 on
-the cell of main 4f7e2cf). The sizer (``bin/vitalnoise size sky130``, doc/sky130/sizing.rst, Sec. 4)
-therefore bisects the balancing input with benches/trim_balance.sp at code 128 and at full scale at
-every corner and sizes the range with the full-scale gain and the LSB, W and D with the gain at the
-top of the range: 1.07 to 1.10 at full scale and 1.09 to 1.16 at the top (Table S8), so that the top
-LSB comes to 0.22 to 0.25 sigma_n at the corners (Table S6). ``bin/vitalnoise dac sky130`` holds this
-by a second path at code 128 at every corner (Table 4a): the bisected balance lies within 0.01 % of
-the sizer's gain times the current over gm in the run of 2026-12-23, inside a band of 3 %, which a
-gain taken as one would miss by 3 % to 7 %.
+The trim acts in the deciding latch, where the pair's transfer has left the reset point, more strongly
+than its current over the pair gm in reset (fourth review, M2: 6 % to 14 % at code 255 on the cell of
+main 4f7e2cf). The sizer (``bin/vitalnoise size sky130``, doc/sky130/sizing.rst, Sec. 4) therefore
+bisects the balancing input with benches/trim_balance.sp at code 128 and at full scale at every corner
+and sizes the range with the full-scale gain and the LSB, W and D with the gain at the top of the range:
+1.07 to 1.10 at full scale and 1.09 to 1.16 at the top (Table S8), so that the top LSB comes to 0.22 to
+0.25 sigma_n at the corners (Table S6), sigma_n being that of the latch and bias without vn_trim
+(Sec. 2). ``bin/vitalnoise dac sky130`` holds this by a second path at code 128 at every corner
+(Table 4a): the bisected balance lies within 0.01 % of the sizer's gain times the current over gm in the
+run of 2026-12-23, inside a band of 3 %, which a gain taken as one would miss by 3 % to 7 %.
 
 A noisy decision at tt with vn_trim costs 4.00 times the latch and bias alone on the extracted cells
 (0.500 s against 0.125 s) and 2.16 times on the schematic (0.299 s against 0.139 s), from one run of

@@ -1001,7 +1001,8 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
             [format %.1f [expr {1e9 * [dict get $f t_schematic]}]] \
             [format %.1f [expr {1e9 * [dict get $f t_decide]}]]]
     }
-    lappend lines "" "Table S3 gives the predicted offset, noise and decision time." \
+    lappend lines "" "Table S3 gives the predicted offset, noise and decision time of vn_latch and vn_bias\
+        with 20 fF on each output, without vn_trim." \
         {*}[rst_table "Table S3. Predicted offset, noise and decision time" \
             {Corner "sigma_os (mV)" "sigma_n (mV)" "thermal (mV)" "1/f (mV)" "kT/C (mV)" \
                 "white (nV/rtHz)" "C out, extracted (fF)" "t schematic (ns)" "t extracted (ns)"} $rows]
@@ -1045,7 +1046,9 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
         [list "clamps MLS, MLX (NMOS diodes)" [apply $um [dict get $t trim_clamp_w] [dict get $t trim_clamp_l]]]]
     lappend lines "" "Table S5 gives the trim, sized at [dict get $t trim_range_corner] against a sigma_n of\
         [format %.3f [expr {1e3 * [dict get $t trim_sigma_n]}]] mV: the least of the yield row's corners,\
-        referred to the range corner's mean LSB by the pair gm over the gains of Table S8." \
+        referred to the range corner's mean LSB by the pair gm over the gains of Table S8. This sigma_n\
+        and the miss rates are those of vn_latch and vn_bias with 20 fF on each output, without vn_trim;\
+        in the assembled source the LSB is a larger share of sigma_n than given." \
         {*}[rst_table "Table S5. Trim" {Quantity Value} $rows]
     set rows {}
     dict for {c f} $figures {
@@ -1062,7 +1065,9 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
     }
     lappend lines "" "Table S6 gives the trim at every corner in the deciding latch: the currents over the pair\
         gm times the gains of the emitted netlist (Table S8). The mean LSB is the full scale's balance\
-        over the codes, the top LSB that of the codes above the MSB." \
+        over the codes, the top LSB that of the codes above the MSB. sigma_n is that of vn_latch and\
+        vn_bias with 20 fF on each output, without vn_trim (Table S3); in the assembled source the LSB\
+        is a larger share of sigma_n than given." \
         {*}[rst_table "Table S6. Trim at every corner" \
             {Corner "gm pair (uS)" "Full-scale gain" "Top gain" "Mean LSB (mV)" "Mean LSB / sigma_n" \
                 "Top LSB / sigma_n" "Range (+- mV)" "4 sigma_os + systematic (mV)"} $rows]
