@@ -1189,10 +1189,9 @@ proc vitalnoise::dac::report {kit inputs transfer gain mismatch loop ratio_max r
     lappend lines "" "3.4 Loop with the measured DAC" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "" \
         "Table 8 gives the miss rate of the loop (rtl/trim_loop.v through rtl::miss_shares)\
         when its bit voltages are each sample's bit currents over gm_pair of the corner times\
-        the sizer's gain, and the noise is the corner's predicted sigma_n, that of vn_latch and\
-        vn_bias with 20 fF on each output, without vn_trim (Table S3 of\
-        doc/sky130/sizing_tables.rst); in the assembled source the LSB is a larger share of\
-        sigma_n than given. The offsets are\
+        the sizer's gain, and the noise is the corner's predicted sigma_n of the latch and bias\
+        without vn_trim (Table S3 of doc/sky130/sizing_tables.rst), of which the LSB is a larger\
+        share in the assembled source. The offsets are\
         [dict get $any rtl draws] draws spread uniformly over the range that the corner needs,\
         4 sigma_os and the systematic offset (seed\
         $vitalnoise::dac::offset_seed), dealt alike to the samples of Table 5, with\

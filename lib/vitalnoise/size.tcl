@@ -1047,8 +1047,8 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
     lappend lines "" "Table S5 gives the trim, sized at [dict get $t trim_range_corner] against a sigma_n of\
         [format %.3f [expr {1e3 * [dict get $t trim_sigma_n]}]] mV: the least of the yield row's corners,\
         referred to the range corner's mean LSB by the pair gm over the gains of Table S8. This sigma_n\
-        and the miss rates are those of vn_latch and vn_bias with 20 fF on each output, without vn_trim;\
-        in the assembled source the LSB is a larger share of sigma_n than given." \
+        and the miss rates are those of the latch and bias without vn_trim (Table S3); in the assembled\
+        source the LSB is a larger share of sigma_n." \
         {*}[rst_table "Table S5. Trim" {Quantity Value} $rows]
     set rows {}
     dict for {c f} $figures {
@@ -1065,9 +1065,8 @@ proc vitalnoise::size::write_report {kit sizes figures report targets trim corre
     }
     lappend lines "" "Table S6 gives the trim at every corner in the deciding latch: the currents over the pair\
         gm times the gains of the emitted netlist (Table S8). The mean LSB is the full scale's balance\
-        over the codes, the top LSB that of the codes above the MSB. sigma_n is that of vn_latch and\
-        vn_bias with 20 fF on each output, without vn_trim (Table S3); in the assembled source the LSB\
-        is a larger share of sigma_n than given." \
+        over the codes, the top LSB that of the codes above the MSB. sigma_n is that of the latch and\
+        bias without vn_trim (Table S3); in the assembled source the LSB is a larger share of it." \
         {*}[rst_table "Table S6. Trim at every corner" \
             {Corner "gm pair (uS)" "Full-scale gain" "Top gain" "Mean LSB (mV)" "Mean LSB / sigma_n" \
                 "Top LSB / sigma_n" "Range (+- mV)" "4 sigma_os + systematic (mV)"} $rows]
